@@ -1,0 +1,30 @@
+* Towlo analog front
+
+* The coil stays outside the drawn core as the generated lumped model.
+* Wire loads are estimates from the floorplan: about 0.2 fF/um for the
+* wide tank and bias routes, and 10 fF at each block's clock output.
+
+.subckt towlo_front VDD VSS IBIAS EN CODE0 CODE1 CODE2 TP TN NB KICK CLKP CLKN VDETP VDETN
+
+* bias, core and tank
+xmirror VDD VSS IBIAS EN NB KICK TAIL towlo_mirror
+xcore VDD VSS TP TN TAIL KICK towlo_core
+xbank VDD VSS TP TN CODE0 CODE1 CODE2 towlo_bank
+xcoil TP TN VSS towlo_coil
+
+* tank buffers and detector
+xbufp VDD VSS EN TP CLKP towlo_buf
+xbufn VDD VSS EN TN CLKN towlo_buf
+xdet VDD VSS EN KICK NB TP TN VDETP VDETN towlo_det
+
+* estimated wire loads
+cwtp TP VSS 30f
+cwtn TN VSS 30f
+cwtail TAIL VSS 15f
+cwnb NB VSS 40f
+cwkick KICK VSS 8f
+cwclkp CLKP VSS 10f
+cwclkn CLKN VSS 10f
+cwdetp VDETP VSS 5f
+cwdetn VDETN VSS 5f
+.ends towlo_front
