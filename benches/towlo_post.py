@@ -1,0 +1,199 @@
+#!/usr/bin/env python3
+"""Towlo bench post-processing"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+TARGET_HZ = 2.40e9
+
+# Least differential peak that counts as an oscillation, and the most that the
+# envelope may still move over its last two windows to count as settled
+MIN_AMPLITUDE_V = 0.1
+SETTLED_FRACTION = 0.05
+
+# Detector scale, fixed once from the det bench at tt, code 3 (schematic:
+# amplitude 1.2215 V over 0.5536 V of VDETP - VDETN) and never trimmed per part
+DETECTOR_SCALE = 2.207
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def parse_points(text, tag):
+    """Collect 'tag key=value ...' lines as dictionaries of floats."""
+    points = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        point = {}
+        for word in words[1:]:
+            key, sep, value = word.partition("=")
+            if not sep or not key:
+                raise MeasurementError(f"unreadable field '{word}' in: {line.strip()}")
+            try:
+                number = float(value)
+            except ValueError:
+                raise MeasurementError(f"non-numeric value '{value}' in: {line.strip()}") from None
+            if not math.isfinite(number):
+                raise MeasurementError(f"non-finite value in: {line.strip()}")
+            point[key] = number
+        points.append(point)
+    if not points:
+        raise MeasurementError(f"no '{tag}' lines found")
+    return points
+
+
+def require(points, keys):
+    for point in points:
+        missing = [key for key in keys if key not in point]
+        if missing:
+            raise MeasurementError(f"point {point} lacks {', '.join(missing)}")
+
+
+def by_code(points, codes):
+    """Index points by their code and insist on exactly the expected codes."""
+    table = {}
+    for point in points:
+        code = int(point["code"])
+        if code in table:
+            raise MeasurementError(f"code {code} measured twice")
+        table[code] = point
+    if sorted(table) != sorted(codes):
+        raise MeasurementError(f"codes {sorted(table)} measured, expected {sorted(codes)}")
+    return table
+
+
+def tune_figures(points):
+    require(points, ["code", "freq_hz", "swing_vpp"])
+    table = by_code(points, range(8))
+    freqs = [table[code]["freq_hz"] for code in range(8)]
+    if min(freqs) <= 0:
+        raise MeasurementError("a code did not oscillate")
+    errors = [abs(freq - TARGET_HZ) / TARGET_HZ * 100 for freq in freqs]
+    rising = sum(1 for low, high in zip(freqs, freqs[1:]) if high >= low)
+    return {
+        "best_err_pct": min(errors),
+        "swing_min_vpp": min(table[code]["swing_vpp"] for code in range(8)),
+        "steps_not_falling": rising,
+    }
+
+
+def detector_errors(points, scale=DETECTOR_SCALE):
+    require(points, ["code", "amp_v", "vdetp", "vdetn"])
+    errors = {}
+    for point in points:
+        amplitude = point["amp_v"]
+        if amplitude <= 0:
+            raise MeasurementError(f"code {int(point['code'])} has no amplitude")
+        reading = scale * (point["vdetp"] - point["vdetn"])
+        errors[int(point["code"])] = 100 * (reading - amplitude) / amplitude
+    return errors
+
+
+def worst_signed(errors):
+    """The signed error of largest magnitude."""
+    return max(errors.values(), key=abs)
+
+
+def half_cycle_peaks(times, values):
+    """Peak |v| of each half cycle between zero crossings, at the peak's time."""
+    peaks = []
+    start = None
+    for index in range(1, len(values)):
+        if (values[index - 1] < 0) != (values[index] < 0):
+            if start is not None:
+                segment = range(start, index)
+                best = max(segment, key=lambda i: abs(values[i]))
+                peaks.append((times[best], abs(values[best])))
+            start = index
+    return peaks
+
+
+def wake_time(times, values, enable_time, settle_window):
+    """Enable edge to the envelope's first reaching 90 % of its final value."""
+    if len(times) != len(values) or len(times) < 10:
+        raise MeasurementError("waveform too short")
+    peaks = half_cycle_peaks(times, values)
+    end = times[-1]
+    final = [amplitude for time, amplitude in peaks if time >= end - settle_window]
+    if len(final) < 4:
+        raise MeasurementError("no steady oscillation at the end of the run")
+    final_amplitude = sum(final) / len(final)
+    if final_amplitude < MIN_AMPLITUDE_V:
+        raise MeasurementError(f"no oscillation: final peak {final_amplitude:.3g} V")
+    before = [amplitude for time, amplitude in peaks
+              if end - 2 * settle_window <= time < end - settle_window]
+    if not before or abs(sum(before) / len(before) - final_amplitude) > SETTLED_FRACTION * final_amplitude:
+        raise MeasurementError("envelope still moving at the end of the run")
+    for time, amplitude in peaks:
+        if time > enable_time and amplitude >= 0.9 * final_amplitude:
+            return time - enable_time, final_amplitude
+    raise MeasurementError("envelope never reached 90 % of its final value")
+
+
+def read_waveform(path):
+    times, values = [], []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            times.append(float(fields[0]))
+            values.append(float(fields[1]))
+        except (ValueError, IndexError):
+            raise MeasurementError(f"unreadable waveform line in {path}: {line.strip()}") from None
+    return times, values
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("tune", "det", "wake"):
+        print("usage: towlo_post.py tune|det|wake", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    folder = run_folder()
+    log = (folder / "run.log").read_text()
+
+    # tuning sweep
+    if bench == "tune":
+        for name, value in tune_figures(parse_points(log, "tune_point")).items():
+            print(f"{name} = {value:.4g}")
+
+    # detector against the tank
+    if bench == "det":
+        errors = detector_errors(parse_points(log, "det_point"))
+        for code, error in sorted(errors.items()):
+            print(f"det_code{code}: error {error:+.2f} %")
+        print(f"err_pct = {worst_signed(errors):.4g}")
+
+    # wake-up envelope
+    if bench == "wake":
+        points = parse_points(log, "wake_point")
+        require(points, ["code", "ten_s"])
+        slowest = None
+        for point in points:
+            code = int(point["code"])
+            times, values = read_waveform(folder / f"wake_code{code}")
+            wake, amplitude = wake_time(times, values, point["ten_s"], 10e-9)
+            print(f"wake_code{code}: {wake * 1e9:.2f} ns to 90 % of {amplitude:.3f} V")
+            slowest = wake if slowest is None else max(slowest, wake)
+        print(f"wake_ns = {slowest * 1e9:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (MeasurementError, OSError) as error:
+        print(f"towlo_post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,55 @@
+Towlo wake bench: codes 0 and 7 from the enable edge
+
+.include spice/towlo_front.spice
+.include spice/towlo_div16.spice
+
+.param code=0
+vdd vdd 0 {vdd}
+ibias 0 ibias 100u
+
+* enable and code pins through 1 kohm
+ven en_drive 0 pwl(0 0 5n 0 5.1n {vdd})
+ren en_drive en 1k
+vcode0 code0_drive 0 {vdd*(code-2*floor(code/2))}
+vcode1 code1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vcode2 code2_drive 0 {vdd*floor(code/4)}
+rcode0 code0_drive code0 1k
+rcode1 code1_drive code1 1k
+rcode2 code2_drive code2 1k
+
+xfront vdd 0 ibias en code0 code1 code2 tp tn nb kick clkp clkn vdetp vdetn towlo_front
+xdiv vdd 0 en nb clkp clkn clkdiv towlo_div16
+
+* pin loads
+cclkp clkp 0 50f
+cclkn clkn 0 50f
+cclkdiv clkdiv 0 100f
+cdetp vdetp 0 10p
+rdetp vdetp 0 1meg
+cdetn vdetn 0 10p
+rdetn vdetn 0 1meg
+
+.control
+foreach step 0 7
+  alterparam code = $step
+  reset
+  save tp tn en nb kick vdd @m.xfront.xmirror.xmt.msky130_fd_pr__nfet_01v8[id]
+  tran 2p 130n 0 2p
+  let half = v(vdd)[0] / 2
+  let vdiff = v(tp) - v(tn)
+  let itail = @m.xfront.xmirror.xmt.msky130_fd_pr__nfet_01v8[id]
+  meas tran ten when v(en)=$&half rise=1
+  meas tran tkick when v(kick)=$&half rise=1
+  meas tran nbkick find v(nb) at=tkick
+  meas tran nbfinal avg v(nb) from=120n to=130n
+  meas tran itkick find itail at=tkick
+  let kick_ns = (tkick - ten) * 1e9
+  let tail_ma = itkick * 1e3
+  let nb_pct = 100 * nbkick / nbfinal
+  echo "wake_code$step kick at $&kick_ns ns: NB $&nbkick V ($&nb_pct % of settled), tail $&tail_ma mA"
+  echo "wake_point code=$step ten_s=$&ten"
+  wrdata wake_code$step vdiff
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,102 @@
+"""Towlo post-processing tests"""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import towlo_post as post  # noqa: E402
+
+FALLING = [2.62e9, 2.55e9, 2.49e9, 2.43e9, 2.37e9, 2.31e9, 2.25e9, 2.19e9]
+
+
+def tune_log(freqs, swings):
+    return "\n".join(f"tune_point code={code} freq_hz={freq} swing_vpp={swing}"
+                     for code, (freq, swing) in enumerate(zip(freqs, swings)))
+
+
+def test_tune_best_error_and_least_swing():
+    swings = [1.4, 1.3, 1.25, 1.2, 1.1, 1.05, 0.95, 0.9]
+    figures = post.tune_figures(post.parse_points(tune_log(FALLING, swings), "tune_point"))
+    assert figures["best_err_pct"] == pytest.approx(0.03 / 2.40 * 100, rel=1e-6)
+    assert figures["swing_min_vpp"] == pytest.approx(0.9)
+    assert figures["steps_not_falling"] == 0
+
+    # same least swing whichever code holds it
+    reordered = list(reversed(swings))
+    figures = post.tune_figures(post.parse_points(tune_log(FALLING, reordered), "tune_point"))
+    assert figures["swing_min_vpp"] == pytest.approx(0.9)
+
+
+def test_tune_swapped_bits_are_not_monotonic():
+    swapped = [FALLING[index] for index in (0, 2, 1, 3, 4, 6, 5, 7)]
+    figures = post.tune_figures(post.parse_points(tune_log(swapped, [1.0] * 8), "tune_point"))
+    assert figures["steps_not_falling"] == 2
+
+
+def test_tune_missing_or_garbled_input_fails():
+    with pytest.raises(post.MeasurementError):
+        post.tune_figures(post.parse_points(tune_log(FALLING[:7], [1.0] * 7), "tune_point"))
+    with pytest.raises(post.MeasurementError):
+        post.parse_points("tune_point code=0 freq_hz=abc swing_vpp=1", "tune_point")
+    with pytest.raises(post.MeasurementError):
+        post.parse_points("nothing here", "tune_point")
+
+
+def test_detector_error_sign_and_worst():
+    log = ("det_point code=0 amp_v=1.0 vdetp=0.75 vdetn=0.25\n"
+           "det_point code=7 amp_v=0.5 vdetp=0.45 vdetn=0.25\n")
+    errors = post.detector_errors(post.parse_points(log, "det_point"), scale=2.0)
+    assert errors[0] == pytest.approx(0.0, abs=1e-9)
+    assert errors[7] == pytest.approx(-20.0)
+    assert post.worst_signed({0: 8.0, 3: -12.0}) == -12.0
+    assert post.worst_signed({0: -12.0, 3: 8.0}) == -12.0
+    assert post.worst_signed({0: 12.0, 3: -8.0}) == 12.0
+
+
+def test_detector_missing_field_fails():
+    with pytest.raises(post.MeasurementError):
+        post.detector_errors(post.parse_points("det_point code=3 amp_v=1.0 vdetp=0.5", "det_point"))
+
+
+def growing_sine(t_enable, tau, amplitude, stop=120e-9, step=2e-12, freq=2.4e9):
+    times, values = [], []
+    count = int(stop / step)
+    for index in range(count):
+        time = index * step
+        envelope = 0.0 if time < t_enable else amplitude * (1 - math.exp(-(time - t_enable) / tau))
+        times.append(time)
+        values.append(envelope * math.sin(2 * math.pi * freq * time + 0.3))
+    return times, values
+
+
+def test_wake_known_envelope():
+    times, values = growing_sine(10e-9, 8e-9, 1.2)
+    wake, final = post.wake_time(times, values, 10e-9, 10e-9)
+    assert final == pytest.approx(1.2, rel=0.01)
+    assert wake == pytest.approx(8e-9 * math.log(10), abs=0.25e-9)
+
+
+def test_wake_needs_a_steady_oscillation():
+    times = [index * 1e-12 for index in range(1000)]
+    with pytest.raises(post.MeasurementError):
+        post.wake_time(times, [0.0] * 1000, 1e-10, 10e-9)
+
+    # a tank that never starts, and one still growing at the end
+    times, values = growing_sine(10e-9, 8e-9, 0.02)
+    with pytest.raises(post.MeasurementError):
+        post.wake_time(times, values, 10e-9, 10e-9)
+    times, values = growing_sine(10e-9, 200e-9, 1.2)
+    with pytest.raises(post.MeasurementError):
+        post.wake_time(times, values, 10e-9, 10e-9)
+    with pytest.raises(post.MeasurementError):
+        post.wake_time([0.0, 1.0], [0.0], 0.0, 1.0)
+
+
+def test_waveform_file_garbled(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0\n1e-12 nanx\n")
+    with pytest.raises(post.MeasurementError):
+        post.read_waveform(path)
