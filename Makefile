@@ -1,0 +1,64 @@
+# Towlo build and checks
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+CELLS := towlo_core towlo_mirror towlo_bank towlo_buf towlo_conv towlo_cml_latch towlo_tspc towlo_det
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+export TMPDIR := /tmp
+
+.PHONY: all build netlists coil rtl bank-check top test pytest signoff pending clean
+
+all: build top
+
+build: bank-check netlists coil rtl
+
+# Leaf cells from their schematics
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@echo "netlist: $<"
+	@$(XSCHEM) -o build/xschem $<
+	@test -s $@ || { echo "netlist: xschem wrote no $@"; exit 1; }
+
+# The bank schematic is typed out by its script; the committed copy must match
+bank-check:
+	@mkdir -p build
+	@$(PYTHON) xschem/gen_bank.py build/towlo_bank.sch >/dev/null
+	@cmp -s build/towlo_bank.sch xschem/towlo_bank.sch || { echo "bank-check: xschem/towlo_bank.sch differs from xschem/gen_bank.py's output"; exit 1; }
+	@echo "bank-check: xschem/towlo_bank.sch matches its generator"
+
+# Coil model from its geometry
+coil: build/coil/towlo_coil.spice
+
+build/coil/towlo_coil.spice: coil/towlo_coil.toml coil/coilgen.py coil/substrate.py
+	$(PYTHON) coil/coilgen.py coil/towlo_coil.toml -o $@
+
+# Self-test logic for co-simulation
+rtl: build/rtl/towlo_selftest.vvp
+
+build/rtl/towlo_selftest.vvp: rtl/towlo_selftest.sv rtl/towlo_selftest_probe.sv rtl/build_cosim.sh
+	sh rtl/build_cosim.sh
+
+# Whole circuit at the typical corner
+top: build
+	signoff sim signoff/towlo.toml top --corner tt
+
+# What CI runs
+test: build pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+signoff: build
+	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

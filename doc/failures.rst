@@ -1,0 +1,125 @@
+Design failures
+===============
+
+Each entry is a run that failed while the design was built, with its cause
+and the fix that the design now carries. Every figure here comes from a
+schematic run: the bench named in the entry under ``signoff sim`` at the
+corner named, or, where no bench is named, a short ngspice deck of the same
+block netlists at that corner (run once while sizing and not kept). None
+comes from an extracted layout or from the model.
+
+Core and bias
+-------------
+
+Core did not start at ss_cold
+   With 2 x 72 um PMOS and 2 x 32 um NMOS per side, the wake bench at ss_cold
+   showed an envelope that grew from 2 to 20 mV in 90 ns at code 0 and never
+   grew at code 7. The stack of V_SG and V_GS left the tail in deep triode
+   (0.33 mA through it, tail node at 8 mV). Both pairs were doubled, so they
+   run near weak inversion, and the oscillator now starts at every corner
+   (wake 85.0 ns at ss_cold, code 7, in the sign-off run of ``make test``).
+
+Tank frequency far above the band
+   Before the fixed MIM existed, code 0 ran at 4.8 GHz and code 7 at
+   3.2 GHz at tt (front deck without buffers). A fixed MIM across the tank (27 um square, then 25.2 um
+   after the core pairs were doubled) and 12 um unit MIMs bring the band to
+   2.61 to 2.18 GHz at tt (tune bench).
+
+Detector
+--------
+
+Detector scale differed by 30 % between corners
+   With the replica pair equal to the followers, the scale factor came out
+   2.6 at tt and 3.45 at ss_hot (front deck, code 7). The followers deliver their current in
+   short bursts at the peaks, which costs a nearly constant 0.13 V that a
+   fixed scale cannot absorb. The replica now runs at ten times the
+   followers' current density (a quarter of the width at 2.5 times the
+   current), which cancels most of that loss.
+
+Detector mismatch near the limit
+   With 8 um followers and 2 um replica devices, the 3 sigma window of 20
+   samples reached -9.9 %. Followers of 16 um, replica devices of 4 um and
+   sinks at L = 1 um brought it to -9.1 % to +6.7 %, and followers of 24 um
+   with 6 um replica devices to -8.0 % to +7.1 % (det bench at tt with 20
+   samples, schematic).
+
+Divider and buffers
+-------------------
+
+Model bin gap
+   nfet_01v8 with fingers of 1.5, 2 or 3 um at some widths stops ngspice with
+   "u0 is not positive". Finger widths that load are used instead.
+
+Tank buffer too weak for the latch tails
+   A 3 / 6 um inverter with a series PMOS enable switch swung only 0.38 to
+   1.16 V at 2.4 GHz. The enable switch moved to an NMOS on the drain side.
+
+Divider counted 32 and 25
+   The latch tail node fell to about 0.1 V where the CMOS clocks cross, so
+   the held state was lost. The clock pair became nfet_01v8_lvt.
+
+Latch pair ran as a ring with a silent tank
+   With the clocks resting at mid-rail the two latches oscillated, first
+   slowly and then at 2.1 GHz, even with a 1:4 clock-pair skew, because the
+   4 um hold pair had a loop gain near one. The hold pair grew to 12 um, the
+   track pair to 8 um, and a standing 0.1 mA stays in the hold pair.
+
+DIV edges with a silent tank at ff_hot
+   Six DIV edges appeared in 300 ns at ff_hot (silent bench). With the converter output
+   static at VDD, TSPC nodes floated and leakage rang the stage's loop about
+   every 40 ns. Weak keepers (0.42 / 2 um) now hold each dynamic node; at
+   L = 1 um they slowed the first stage too much at 2.75 GHz.
+
+Divider failed at the slow corners
+   At ss_cold the converter's first stage (1 / 2 um) swung only 0.5 V at
+   1.2 GHz and missed the next trip point, and the minimum-size TSPC stage
+   swung only 0.8 to 1.7 V at 1.3 GHz. At ss_hot the count came out 20 to
+   24 (div bench). The converter's gain stage doubled (2 / 4 um) with a milder skew in
+   its second stage, and every TSPC device doubled. The tank buffer's
+   self-biased stage alone swung only 0.23 to 1.14 V from a 0.45 V tank at
+   ss_cold, so an output inverter now restores the rails.
+
+Benches and measurements
+------------------------
+
+Comparison read as a redirect
+   In the top bench ``let pass = passlevel > half`` wrote a file named half
+   and printed the PASS level (1.8) as the figure. Comparisons in the
+   control language use ``gt`` and ``lt``.
+
+Device current missing after reset
+   The wake bench's tail-current vector was empty because ``reset`` clears
+   the save list. Every bench now saves after its ``reset``.
+
+Wake figure from a dead tank
+   At ss_cold, code 7 did not start, yet the post-processor reported 0.04 ns
+   to 90 % of a 0.000 V envelope. It now refuses a final peak under 0.1 V and
+   an envelope still moving at the end of the run.
+
+Phase-noise bench
+   The noise analysis needs an input source with an AC value; the enable
+   source's DC value (its first PWL point, 0 V) held the core off at the
+   operating point until it was given ``dc {vdd}``; and a differential probe
+   of 0.5 A per side read half the impedance.
+
+Self-test logic
+---------------
+
+Monitors, timing and unknowns
+   The testbench first left every flop unknown because EN and TM were 0
+   from time zero, so no reset edge happened; the logic now needs EN or TM
+   low at start-up, as the top bench gives it. A 1 ps timescale rounded the
+   DIVCLK period and miscounted the 65536 window. A missing .vvp left every
+   d_cosim output at 0, which read as PASS = 0; a probe output (known)
+   now gates the figure.
+
+Coil generator
+--------------
+
+Negative inductance
+   The first L from Y11 came out at -2.07 nH because the reference's Eq. 18
+   takes Im(-1/Y11). The generator uses Im(1/Y11) / omega.
+
+Resistor reference temperature
+   ngspice ignores ``tref`` on a resistor model, so the coil's own model
+   sets ``tnom = 30`` to match the kit's metal resistors.

@@ -1,0 +1,100 @@
+# Towlo
+
+Towlo is a 2.4 GHz LC oscillator hard macro on SKY130 for the clock PLL of a
+processor. It is powered down between bursts, wakes within 100 ns of its
+enable edge, and has a test mode in which a production tester reads the
+oscillator's frequency at a digital pin and its amplitude at two DC pins.
+
+A 2 nH coil resonates with a 3-bit switched MIM bank and the core's own
+capacitance. A cross-coupled NMOS and PMOS pair, fed by a gated NMOS tail
+mirror, cancels the tank's loss. Two self-biased buffers square the tank
+voltage into the differential clock, which also drives a divide-by-16. A
+replica-referenced peak detector and a self-test counter give the tester its
+readings.
+
+```
+ IBIAS  EN                       CODE[2:0]
+   |    |                            |
+ +-v----v-------+   NB      +--------v-----+
+ | towlo_mirror |---------->| towlo_bank   |     towlo_coil (generated
+ +------+-------+   KICK    +---+------+---+     lumped model)
+        | TAIL       |          |      |              |
+ +------v-------+    |    TP ===+======+==============+== TN
+ | towlo_core   |<---+     |                 |
+ +--------------+     +----v---------+  +----v-------+
+                      | towlo_buf x2 |  | towlo_det  |--> VDETP, VDETN
+                      +--+-------+---+  +------------+
+                         |       +--> CLKP, CLKN
+          +--------------v--------------------------------+
+          | towlo_div16: towlo_cml_latch x2, towlo_conv,  |--> CLKDIV
+          | towlo_tspc x3                                 |
+          +--------------+--------------------------------+
+                         | DIVCLK
+ REFCLK TM WIN LO HI --> towlo_selftest (SystemVerilog) --> PASS
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/towlo.toml`, run by
+`make test` in a clean clone, on the schematic netlists (junction areas set, estimated wire loads, the generated
+coil), at the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold
+(1.62 V, -40 C) and ff_hot (1.98 V, 85 C). No block is drawn or extracted
+yet, and the Verilog-A model is not built yet, so no figure comes from either.
+
+| Row | Limit | Result | Worst at |
+|---|---|---|---|
+| Some code within 2 % of 2.40 GHz | at most 2 % | 1.28 % | ss_hot |
+| Differential swing, least over the codes | at least 0.8 V pp | 1.52 V pp | ss_hot, code 7 |
+| Wake-up to 90 % of final amplitude | at most 100 ns | 85.0 ns | ss_cold, code 7 |
+| Supply power, running | at most 14 mW | 10.0 mW | tt |
+| Power-down supply current | at most 5 uA | 1.66 uA | ff_hot |
+| Detector error, codes 0, 3 and 7 | within 10 % | -5.5 % | ff_hot, code 0 |
+| Detector error under mismatch, mean +- 3 sigma of 20 | within 10 % | -8.0 % to +7.1 % | tt |
+| Whole circuit passes its self-test, tt | PASS = 1 | 1 (2.398 GHz, ratio 16) | tt |
+| Whole circuit passes its self-test, every corner | PASS = 1 | 1 | every corner |
+| Buffer loop phase margin | at least 45 deg | 57.9 deg | ss_hot |
+| Buffer bias start-up | at most 50 ns | 26.9 ns | ss_cold |
+| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -112 dBc/Hz | -121.1 dBc/Hz | ff_hot |
+| Frequency falls at every code step | 0 steps | 0 | every corner |
+| Divider ratio over the tank's band | 16 | 16 | every corner |
+| Divided-clock edges with a silent tank | 0 | 0 | every corner, and 20 mismatch samples |
+
+The model's frequency agreement, the logic bench around the model and the
+logic's flow are not built yet and stand open in signoff/pending, with the
+layouts of the core, mirror and bank and the other parts listed there.
+
+The coil model gives 2.015 nH and a Q of 10.1 at 2.4 GHz (differential, tt,
+27 C) on a substrate of 14.8 ohm-cm, and a Q of 8.1 at res high and 85 C
+(`python3 coil/coilgen.py coil/towlo_coil.toml`, model).
+
+## Commands
+
+`make` builds everything from source (the leaf netlists from their xschem
+schematics, the coil model, the self-test logic for co-simulation) and runs
+the whole circuit at the typical corner. It prints the tank frequency and
+swing, the divided clock, the detector pins and PASS.
+
+`make test` is what CI runs: the build, the Python and Icarus tests under
+pytest, `signoff run` on each configuration in signoff/, and the list of open
+items.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the build
+machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that every failing item stands in signoff/pending. It
+also needs ngspice (with XSPICE and d_cosim), xschem, Icarus Verilog and the
+SKY130 PDK under `PDK_ROOT`, and Python 3.11 with pytest.
+
+## Layout of the sources
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells as xschem schematics; towlo_bank.sch is written by gen_bank.py |
+| spice/ | towlo_front, towlo_div16, towlo_logic and the top cell towlo, as SPICE |
+| coil/ | the coil generator, its geometry and the substrate fit |
+| rtl/ | the self-test logic and its co-simulation build |
+| benches/ | ngspice decks and their post-processor |
+| signoff/ | the sign-off configuration, the locked limits and the open items |
+| tests/ | pytest tests, the Icarus bench and planted faults |
+| doc/ | design review, design failures |
