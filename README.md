@@ -36,10 +36,12 @@ readings.
 ## Results
 
 Every figure below comes from `signoff run signoff/towlo.toml`, run by
-`make test` in a clean clone, on the schematic netlists (junction areas set, estimated wire loads, the generated
+`make test` in a clean clone of commit ce69804 (2026-12-25), on the schematic netlists (junction areas set, estimated wire loads, the generated
 coil), at the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold
 (1.62 V, -40 C) and ff_hot (1.98 V, 85 C). No block is drawn or extracted
-yet, and the Verilog-A model is not built yet, so no figure comes from either.
+yet, and the Verilog-A model is not built yet, so no figure comes from either;
+the tuning and swing rows, which the specification judges on the extracted
+core, are so far met on the schematic only.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
