@@ -6,14 +6,16 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 CELLS := towlo_core towlo_mirror towlo_bank towlo_buf towlo_conv towlo_cml_latch towlo_tspc towlo_det
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 export TMPDIR := /tmp
 
-.PHONY: all build netlists coil rtl bank-check top test pytest signoff pending clean
+.PHONY: all build netlists coil rtl bank-check layout top test pytest signoff pending clean
 
 all: build top
 
-build: bank-check netlists coil rtl
+build: bank-check netlists coil rtl layout
 
 # Leaf cells from their schematics
 netlists: $(NETLISTS)
@@ -36,6 +38,15 @@ coil: build/coil/towlo_coil.spice
 
 build/coil/towlo_coil.spice: coil/towlo_coil.toml coil/coilgen.py coil/substrate.py
 	$(PYTHON) coil/coilgen.py coil/towlo_coil.toml -o $@
+
+# Drawn blocks from their Magic scripts, each run in build/layout
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@echo "layout: $<"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1 || { tail -20 $*.log; echo "layout: magic failed on $<"; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "layout: $< wrote no $@"; exit 1; }
 
 # Self-test logic for co-simulation
 rtl: build/rtl/towlo_selftest.vvp

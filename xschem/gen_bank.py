@@ -7,7 +7,7 @@ from pathlib import Path
 UNIT_MIM_UM = 12.0       # 2 x 300 fF in series, about 120 fF differential step
 SWITCH_W_UM = 32.0       # about 15 ohm on, so an on cell has Q near 35 at 2.4 GHz
 BIAS_R_L_UM = 20.0       # about 18 kohm of res_high_po, loads the off node lightly
-FIXED_MIM_UM = 25.2      # 1.29 pF across the tank sets code 0 at 2.62 GHz (tt)
+FIXED_MIM_UM = 23.4      # 1.11 pF across the tank sets code 0 at 2.62 GHz (tt)
 BITS = {0: 1, 1: 2, 2: 4}
 
 lines = []

@@ -208,7 +208,7 @@ C {sky130_fd_pr/res_high_po.sym} 1420 160 0 0 {name=RB6 W=0.35 L=20.0 model=res_
 C {devices/lab_pin.sym} 1420 130 0 0 {name=l144 lab=B6}
 C {devices/lab_pin.sym} 1420 190 0 0 {name=l145 lab=GB2}
 C {devices/lab_pin.sym} 1400 160 0 0 {name=l146 lab=VSS}
-T {Fixed MIM across the tank, 25.2 um square: brings code 0 to 2.62 GHz at tt with the coil, core and load capacitance.} -300 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 440 0 0 {name=CFIX model=cap_mim_m3_1 W=25.2 L=25.2 MF=1 spiceprefix=X}
+T {Fixed MIM across the tank, 23.4 um square: brings code 0 to 2.62 GHz at tt with the coil, core and load capacitance.} -300 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 440 0 0 {name=CFIX model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 410 0 0 {name=l147 lab=TP}
 C {devices/lab_pin.sym} -300 470 0 0 {name=l148 lab=TN}
