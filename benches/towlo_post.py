@@ -11,7 +11,7 @@ TARGET_HZ = 2.40e9
 # Least differential peak that counts as an oscillation, and the most that the
 # envelope may still move over its last two windows to count as settled
 MIN_AMPLITUDE_V = 0.1
-SETTLED_FRACTION = 0.05
+SETTLED_FRACTION = 0.01
 
 # Detector scale, fixed once from the det bench at tt, code 3 (schematic:
 # amplitude 1.2215 V over 0.5536 V of VDETP - VDETN) and never trimmed per part

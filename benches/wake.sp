@@ -34,19 +34,23 @@ foreach step 0 7
   alterparam code = $step
   reset
   save tp tn en nb kick vdd @m.xfront.xmirror.xmt.msky130_fd_pr__nfet_01v8[id]
-  tran 2p 130n 0 2p
+  tran 2p 200n 0 2p
   let half = v(vdd)[0] / 2
   let vdiff = v(tp) - v(tn)
   let itail = @m.xfront.xmirror.xmt.msky130_fd_pr__nfet_01v8[id]
   meas tran ten when v(en)=$&half rise=1
   meas tran tkick when v(kick)=$&half rise=1
   meas tran nbkick find v(nb) at=tkick
-  meas tran nbfinal avg v(nb) from=120n to=130n
+  meas tran nbfinal avg v(nb) from=190n to=200n
+  let nbnear = 0.99 * nbfinal
+  meas tran tnb when v(nb)=$&nbnear rise=1
+  meas tran itfinal avg itail from=190n to=200n
   meas tran itkick find itail at=tkick
   let kick_ns = (tkick - ten) * 1e9
   let tail_ma = itkick * 1e3
-  let nb_pct = 100 * nbkick / nbfinal
-  echo "wake_code$step kick at $&kick_ns ns: NB $&nbkick V ($&nb_pct % of settled), tail $&tail_ma mA"
+  let tail_pct = 100 * itkick / itfinal
+  let nb_ns = (tnb - ten) * 1e9
+  echo "wake_code$step kick at $&kick_ns ns with the tail at $&tail_ma mA ($&tail_pct % of settled); NB within 1 % at $&nb_ns ns"
   echo "wake_point code=$step ten_s=$&ten"
   wrdata wake_code$step vdiff
   destroy all
