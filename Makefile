@@ -11,7 +11,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 export TMPDIR := /tmp
 
-.PHONY: all build netlists coil rtl bank-check layout top test pytest signoff pending clean
+.PHONY: all build netlists coil rtl bank-check layout top test pytest signoff pending crossings mismatch clean
 
 all: build top
 
@@ -57,6 +57,13 @@ build/rtl/towlo_selftest.vvp: rtl/towlo_selftest.sv rtl/towlo_selftest_probe.sv 
 # Whole circuit at the typical corner
 top: build
 	signoff sim signoff/towlo.toml top --corner tt
+
+# Sweeps outside CI, recorded in doc/sweeps
+crossings: build
+	$(PYTHON) scripts/sweep.py crossings --jobs 4
+
+mismatch: build
+	$(PYTHON) scripts/sweep.py mismatch --jobs 2
 
 # What CI runs
 test: build pytest signoff pending

@@ -95,6 +95,8 @@ let first = 0
 let last = 0
 let dfirst = 0
 let dlast = 0
+let tfirst = 0
+let tlast = 0
 meas tran first when vdiff=0 rise=1 td=440n
 meas tran last when vdiff=0 rise=41 td=440n
 meas tran dfirst when v(clkdiv)=$&half rise=1 td=380n
@@ -110,18 +112,27 @@ if knownlevel gt half
 else
   echo "top: the self-test logic holds unknown values; no figure"
 end
+
+* Count 80 tank periods from the first divided edge, so the ratio and
+* the five divided periods share one window; a missing clock prints 0
+let fosc_ghz = 0
+let ratio = 0
 if last gt first
   let fosc_ghz = 40 / (last - first) / 1e9
-  print fosc_ghz
-  if dlast gt dfirst
-    let ratio = fosc_ghz * 1e9 * (dlast - dfirst) / 5
-    let fdiv_mhz = 5 / (dlast - dfirst) / 1e6
-    print ratio fdiv_mhz
-  else
-    echo "top: no divided clock"
-  end
 else
   echo "top: no oscillation"
 end
+if dlast gt dfirst
+  meas tran tfirst when vdiff=0 rise=1 td=$&dfirst
+  meas tran tlast when vdiff=0 rise=81 td=$&dfirst
+  if tlast gt tfirst
+    let ratio = 80 * (dlast - dfirst) / (tlast - tfirst) / 5
+  end
+  let fdiv_mhz = 5 / (dlast - dfirst) / 1e6
+  print fdiv_mhz
+else
+  echo "top: no divided clock"
+end
+print fosc_ghz ratio
 .endc
 .end

@@ -135,6 +135,64 @@ def wake_time(times, values, enable_time, settle_window):
     raise MeasurementError("envelope never reached 90 % of its final value")
 
 
+def crossings(times, values, rising=True):
+    """Interpolated times where the signal crosses zero in one direction."""
+    found = []
+    for index in range(1, len(values)):
+        low, high = values[index - 1], values[index]
+        if (low < 0 <= high) if rising else (low >= 0 > high):
+            fraction = -low / (high - low)
+            found.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
+    return found
+
+
+def cycle_frequencies(edges):
+    """Frequency of each cycle between rising crossings, at the cycle's middle."""
+    return [(0.5 * (start + end), 1 / (end - start)) for start, end in zip(edges, edges[1:])]
+
+
+def mean_between(cycles, start, end):
+    chosen = [freq for time, freq in cycles if start <= time < end]
+    if len(chosen) < 4:
+        raise MeasurementError(f"too few tank cycles between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
+    return sum(chosen) / len(chosen)
+
+
+def step_excursion(cycles, step_time, from_code, to_code, settle=20e-9, span=30e-9, window=10e-9):
+    """Largest move the wrong way after a code step, in % of the frequency before.
+
+    A higher code adds capacitance, so the frequency must fall, and a lower
+    code must raise it. A step that settles the wrong way counts as 100 %.
+    """
+    if from_code == to_code:
+        raise MeasurementError(f"step at {step_time * 1e9:.1f} ns does not change the code")
+    before = mean_between(cycles, step_time - window, step_time)
+    after = mean_between(cycles, step_time + settle, step_time + span)
+    expected = -1 if to_code > from_code else 1
+    if (after - before) * expected <= 0:
+        return 100.0
+    during = [freq for time, freq in cycles if step_time <= time < step_time + span]
+    worst = max((before - freq) * expected for freq in during)
+    return max(0.0, 100 * worst / before)
+
+
+def divider_slips(tank_edges, divider_edges, start, end, ratio=16):
+    """Divided periods that hold other than `ratio` tank cycles, plus a stop."""
+    edges = [time for time in divider_edges if start <= time <= end]
+    if len(edges) < 3:
+        raise MeasurementError("fewer than three divided edges in the window")
+    slips = 0
+    for first, second in zip(edges, edges[1:]):
+        cycles = sum(1 for time in tank_edges if first < time <= second)
+        if cycles != ratio:
+            slips += 1
+    periods = [second - first for first, second in zip(edges, edges[1:])]
+    typical = sorted(periods)[len(periods) // 2]
+    if end - edges[-1] > 2 * typical:
+        slips += 1
+    return slips
+
+
 def read_waveform(path):
     times, values = [], []
     for line in Path(path).read_text().splitlines():
@@ -157,8 +215,8 @@ def run_folder():
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("tune", "det", "wake"):
-        print("usage: towlo_post.py tune|det|wake", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("tune", "det", "wake", "modes"):
+        print("usage: towlo_post.py tune|det|wake|modes", file=sys.stderr)
         return 2
     bench = argv[1]
     folder = run_folder()
@@ -188,7 +246,60 @@ def main(argv):
             print(f"wake_code{code}: {wake * 1e9:.2f} ns to 90 % of {amplitude:.3f} V")
             slowest = wake if slowest is None else max(slowest, wake)
         print(f"wake_ns = {slowest * 1e9:.4g}")
+
+    # mode changes
+    if bench == "modes":
+        for name, value in mode_figures(log, folder).items():
+            print(f"{name} = {value:.4g}")
     return 0
+
+
+def mode_figures(log, folder):
+    """Rewake, code steps, divider and PASS over one mode-change run."""
+    enable = parse_points(log, "modes_enable")
+    steps = parse_points(log, "modes_step")
+    divider = parse_points(log, "modes_divider")
+    window = parse_points(log, "modes_pass")
+    require(enable, ["t_s", "final_from_s", "final_to_s"])
+    require(steps, ["t_s", "from", "to"])
+    require(divider, ["from_s", "to_s"])
+    require(window, ["from_s", "to_s"])
+    tank_times, tank = read_waveform(folder / "modes_tank")
+    div_times, div = read_waveform(folder / "modes_div")
+    pass_times, pass_level = read_waveform(folder / "modes_pass")
+
+    # Second wake, to 90 % of the envelope before the first step
+    edge = enable[0]
+    end = edge["final_to_s"]
+    span = 0.5 * (end - edge["final_from_s"])
+    chosen = [(time, value) for time, value in zip(tank_times, tank) if time <= end]
+    rewake, amplitude = wake_time([time for time, _ in chosen], [value for _, value in chosen],
+                                  edge["t_s"], span)
+    print(f"modes: second wake {rewake * 1e9:.2f} ns to 90 % of {amplitude:.3f} V")
+
+    # Code steps
+    tank_edges = crossings(tank_times, tank)
+    cycles = cycle_frequencies(tank_edges)
+    worst = 0.0
+    for step in steps:
+        excursion = step_excursion(cycles, step["t_s"], int(step["from"]), int(step["to"]))
+        print(f"modes: code {int(step['from'])} to {int(step['to'])} at {step['t_s'] * 1e9:.0f} ns, "
+              f"{excursion:.2f} % the wrong way")
+        worst = max(worst, excursion)
+
+    # Divider through the steps and the dropped test mode
+    slips = divider_slips(tank_edges, crossings(div_times, div), divider[0]["from_s"], divider[0]["to_s"])
+    print(f"modes: {slips} divided periods other than 16 tank cycles")
+
+    # PASS must stay low: EN and TM both restart the window before it ends
+    start, stop = window[0]["from_s"], window[0]["to_s"]
+    high = sum(1 for time, value in zip(pass_times, pass_level) if start <= time <= stop and value > 0)
+    return {
+        "mode_rewake_ns": rewake * 1e9,
+        "mode_wrong_way_pct": worst,
+        "mode_div_slips": slips,
+        "mode_pass_high": 1 if high else 0,
+    }
 
 
 if __name__ == "__main__":

@@ -178,8 +178,9 @@ def eddy_loop(length_m, width_m, d_avg_m, rho_ohm_m, t_sub_m, inductance, freque
     k = (d_avg_m ** 2 / (d_avg_m ** 2 + height ** 2)) ** 1.5
 
     # Solve Eq. 15 with Eq. 17 substituted for L_sub, by bisection in log space.
-    # For the reference's own 3060 um coil this gives theta_eddy of 0.6 to 0.9,
-    # not the 0.04 and 0.3 it states, so the loop errs toward more loss.
+    # The loop adds little loss here: Eq. 7 takes R_sub far above omega L_sub,
+    # while Eq. 15 puts omega L_sub near 17 R_sub for this coil, so the loop
+    # reflects about 0.02 ohm into the winding's 2.3 ohm at 2.4 GHz.
     def balance(l_sub):
         return (k ** 2 * omega ** 2 * l_sub ** 2.5 * math.sqrt(inductance)
                 - inductance * (r_sub ** 2 + (omega * l_sub) ** 2))
@@ -379,8 +380,19 @@ def measure(model, temperature=27.0):
                 r_p_diff_ohm=q_diff * 2 * math.pi * F_OSC * l_diff)
 
 
+def eddy_resistance(model, frequency):
+    """Series resistance that the eddy loop reflects into the winding."""
+    eddy = model["eddy"]
+    if eddy is None:
+        return 0.0
+    omega = 2 * math.pi * frequency
+    return ((omega * eddy["m_sub"]) ** 2 * eddy["r_sub"]
+            / (eddy["r_sub"] ** 2 + (omega * eddy["l_sub"]) ** 2))
+
+
 def report(model, figures):
     eddy = model["eddy"]
+    omega = 2 * math.pi * F_OSC
     return {
         "form": model["form"],
         "f_osc_ghz": F_OSC / 1e9,
@@ -398,6 +410,8 @@ def report(model, figures):
         "inner_um": round(model["d_in_um"], 2),
         "l_s_nh": round(model["inductance"] * 1e9, 4),
         "r_dc_ohm_tt": round(model["r_dc"], 4),
+        "r_s_ohm": round(ladder_impedance(model["ladder"], omega).real, 4),
+        "r_eddy_ohm": round(eddy_resistance(model, F_OSC), 4),
         "c_ox_ff": round(model["c_ox"] * 1e15, 2),
         "r_si_ohm": round(2 / model["g_si"], 1),
         "c_s_ff": round(model["c_s"] * 1e15, 2),
@@ -434,7 +448,7 @@ def main(argv=None):
         return 1
 
     for key in ("form", "l11_nh", "q11", "l_diff_nh", "q_diff", "r_p_diff_ohm", "f_c_ghz",
-                "theta_eddy", "rho_ohm_cm"):
+                "theta_eddy", "rho_ohm_cm", "r_s_ohm", "r_eddy_ohm"):
         print(f"{key} = {summary[key]}")
     print(f"wrote {output} and {output.with_suffix('.json')}")
     return 0

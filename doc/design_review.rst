@@ -8,7 +8,9 @@ it. Figures in the failing cases are the reviews' hand calculations
 from the plan, not simulation results; the covering benches' figures are in
 the README's results table. Rows R1 to R7 are the first review of the plan; rows C1 to C4 are a
 second review, which was also done by reading only and was then checked in
-simulation as listed.
+simulation as listed. Rows V1 to V7 are a third review, of the whole
+circuit, made by running the project's benches at corners that CI does not
+run and by reading the netlists; their failing cases are simulation results.
 
 .. list-table::
    :header-rows: 1
@@ -24,11 +26,14 @@ simulation as listed.
        every deck with the core fails; at 0.35 um its gate capacitance pulls
        code 0 below the 2 % window.
      - fatal
-     - The PMOS pair is pfet_01v8 at L = 0.15 um and the NMOS pair
-       nfet_01v8_lvt. At ss_cold the first sizing (2 x 72 and 2 x 32 um per
-       side) still did not start, so both pairs were doubled (see the
-       failure notes).
-     - Every bench that holds the core; tune and wake at ss_cold.
+     - The PMOS pair was first pfet_01v8 at L = 0.15 um. That device's
+       threshold is 0.93 V at ss and -40 C, and the loop gain at code 7 was
+       1.24 there (V2). The second half of the finding did not hold: the
+       pair is now pfet_01v8_lvt at L = 0.35 um (0.60 V), and its gate
+       capacitance was traded against the fixed MIM, so the band still
+       holds 2.40 GHz.
+     - Every bench that holds the core; start_gain and wake_100ns at every
+       corner.
    * - R2
      - REFCLK runs in power-down and would clock 20 to 25 flops at about
        2.5 uA each at ff_hot, ten times the 5 uA limit.
@@ -53,15 +58,18 @@ simulation as listed.
      - The latch's clock pair is skewed (hold device eight times the track
        device) and a standing current stays in the hold pair, so a mid-rail
        clock leaves both latches static.
-     - The planted fault tail_gate_vss on main_tt (PASS = 0, no divided
+     - The planted fault mirror_enable_vss on main_tt (PASS = 0, no divided
        clock); silent at every corner and under 20 mismatch samples.
    * - R5
      - NB carries about 3 pF charged only by IBIAS, so a KICK at 10 ns lands
        on an unbiased core and the start rests on solver noise.
      - serious
-     - KICK rises when a tenth-size copy of the diode, against a weak long
-       PMOS, sees NB within about a tenth of its settled level.
-     - wake at every corner prints NB and the tail current at KICK.
+     - The tail device's gate now stays on the diode node through
+       power-down, and EN switches its drain, so NB's charge no longer sets
+       the tail current. KICK follows the drain switch's gate through a
+       delay (V2).
+     - wake at every corner prints the tail current at KICK as a share of
+       its settled value.
    * - R6
      - At ss_hot and code 7 the tank's parallel resistance falls to 110 to
        130 ohm, and a 2.8 mA tail leaves too little swing.
@@ -110,3 +118,79 @@ simulation as listed.
        signed error of largest magnitude, with the one scale factor from the
        tt run at code 3. The mismatch samples run all three codes.
      - det_corners and det_mismatch.
+   * - V1
+     - At ss, 1.62 V, -40 C with resistors and capacitors low, the tank ran
+       at 2.509 GHz (code 3, 3.05 V pp) but CLKDIV never toggled and PASS
+       was 0. The div bench took its frequency range from a table keyed on
+       the supply and temperature, so it never tried that band.
+     - serious
+     - V1_FIX
+     - V1_COVER
+   * - V2
+     - At ss_cold, code 7, the small-signal loop gain was about 1.1 and
+       KICK fired with the tail at 15 % of its settled current (wake
+       85.0 ns). NB's nfet pass switch had 0.05 V of overdrive, so NB and
+       the amplitude still moved after the wake bench's 130 ns.
+     - serious
+     - The PMOS pair became pfet_01v8_lvt at L = 0.35 um and both pairs
+       grew (R1). The tail is switched at its drain and KICK follows that
+       switch's gate through a 270 fF delay, so the tail has settled at
+       KICK. A transmission gate feeds NB. The wake bench runs to 200 ns
+       and takes the final amplitude only when its last two 10 ns windows
+       agree within 1 %.
+     - Project row start_gain (startup bench, loop gain at code 7, at least
+       2) at every corner and at the five crossings (``make crossings``);
+       wake_100ns, whose log gives the tail current at KICK as a share of
+       its settled value at every corner.
+   * - V3
+     - The eddy-loop comment said that the loop overstates the coil's loss.
+       In the generated netlist it adds 0.022 ohm to the winding's 2.30 ohm
+       at 2.4 GHz, because Eq. 15 of the eddy reference gives omega L_sub of
+       about 17 R_sub, while its Eq. 7 assumes R_sub far above omega L_sub.
+     - minor
+     - The comment in the coil generator is corrected, the generator prints
+       the reflected resistance (r_eddy_ohm) and the winding's (r_s_ohm),
+       and the note on the reference is in the coil's documentation. The
+       pending row coil_eddy_factor is removed, because the discrepancy is
+       a note on the reference and not an unmet figure.
+     - tests/test_coilgen.py (the loop against the coupled-loop formula,
+       and the reflected resistance of a known loop).
+   * - V4
+     - With the kit's older ngspice library (libs.tech/ngspice) the coil
+       netlist stops on the undefined parameter
+       sw_sky130_fd_pr__res_generic_m5_rs.
+     - minor
+     - The README and the coil's documentation say that the coil needs the
+       kit's combined library (libs.tech/combined/sky130.lib.spice), which
+       xschem and the sign-off load. Both libraries were run on the coil
+       alone: the older one stops as described, the combined one runs.
+     - Every bench that holds the coil, through the sign-off's library.
+   * - V5
+     - An off bank switch had its gate at 0 V and its drain and source at
+       VDD plus about 96 % of the tank's swing: node A0 reached 2.61 V at
+       ff_hot, code 0, across a 1.8 V device.
+     - serious
+     - V5_FIX
+     - V5_COVER
+   * - V6
+     - A code step broke before it made: at tt, code 3 to 4 moved the
+       frequency from 2.401 to 2.529 GHz for 4 ns (5.3 % the wrong way)
+       before it settled at 2.340 GHz.
+     - serious
+     - V6_FIX
+     - Project row mode_wrong_way (modes bench at tt and ss_cold: steps 3
+       to 4, 4 to 0, 0 to 7, 7 to 0 and 0 to 3 while running, at most 1 %
+       the wrong way), with mode_div_slips, mode_rewake and mode_pass_rule
+       from the same run.
+   * - V7
+     - The top bench's count over the 16-cycle window reads 25.6 for a
+       divide-by-15 and 22.6 for a divide-by-17 at 2.40 GHz, both inside LO
+       20 and HI 28, so PASS alone cannot see a wrong ratio. The printed
+       ratio was not judged and its measures could fail silently.
+     - serious
+     - The top bench counts 80 tank periods from the first divided edge of
+       its five-period window, so both clocks share one window, and prints
+       the ratio as 0 when either clock is missing.
+     - Project row top_ratio (15.9 to 16.1) at every corner, and the
+       planted fault divclk_open (the divider's output left off CLKDIV),
+       which that row must catch.

@@ -19,6 +19,39 @@ Core did not start at ss_cold
    run near weak inversion, and the oscillator now starts at every corner
    (wake 85.0 ns at ss_cold, code 7, in the sign-off run of ``make test``).
 
+Start-up loop gain near one at ss_cold
+   With the PMOS pair as pfet_01v8 at L = 0.15 um the small-signal loop gain
+   at code 7 was 1.24 at ss_cold (startup bench), and the envelope took
+   about 11 ns per e-fold. That device's threshold is 0.93 V at ss and
+   -40 C, against 0.60 V for pfet_01v8_lvt at L = 0.35 um (a one-device
+   survey deck). The PMOS pair is now pfet_01v8_lvt at L = 0.35 um and both
+   pairs are wider. The fixed MIM gave up the added gate capacitance (25.2
+   to 23.4 um square). The loop gain is now 3.99 at ss_cold and 2.38 at
+   ss_hot, its lowest corner (startup bench, schematic core).
+
+Tail switched at its source
+   The first enable switch sat between the tail device's source and VSS.
+   Each wake then drew about 0.4 pC from the diode node to charge the tail
+   device's gate through its channel, and the tail current took about 15 ns
+   to settle. The switch moved to the tail device's drain, so the gate stays
+   on the diode node through power-down.
+
+KICK fired on a quarter-biased core
+   KICK was timed on NB's level and fired 22 ns after EN with the tail at
+   15 % of its settled current at ss_cold (wake 85.0 ns). It now follows the
+   tail switch's own gate through a sense inverter and a 270 fF MOS
+   capacitor (4 / 8 um). Without that capacitor the tail carried 53 % of its
+   settled current at KICK at ss_cold, and with it the tail has settled
+   (wake bench at ss_cold, 7.6 ns).
+
+NB still moving at the end of the wake bench
+   The nfet_01v8 pass switch that feeds NB had about 0.05 V of overdrive at
+   ss_cold, so NB and the amplitude were still moving after 130 ns. A
+   transmission gate (nfet_01v8_lvt and pfet_01v8_lvt) now feeds NB, which
+   comes within 1 % of its settled level within 8 ns of EN at every corner
+   (wake bench). The wake bench runs to 200 ns and refuses an envelope that
+   moved by more than 1 % over its last two 10 ns windows.
+
 Tank frequency far above the band
    Before the fixed MIM existed, code 0 ran at 4.8 GHz and code 7 at
    3.2 GHz at tt (front deck without buffers). A fixed MIM across the tank (27 um square, then 25.2 um
@@ -101,6 +134,11 @@ Phase-noise bench
    source's DC value (its first PWL point, 0 V) held the core off at the
    operating point until it was given ``dc {vdd}``; and a differential probe
    of 0.5 A per side read half the impedance.
+
+Single-point AC results are scalars
+   In the core's conductance bench a one-point ``.ac`` gives scalar
+   vectors, so ``real(v(x)[0])`` failed. The bench takes ``real()`` and
+   ``imag()`` without an index.
 
 Self-test logic
 ---------------

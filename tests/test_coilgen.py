@@ -74,6 +74,22 @@ def test_eddy_loop_matches_coupled_loop_formula():
     assert z.imag / OMEGA == pytest.approx(l_eff, rel=0.01)
 
 
+def test_eddy_resistance_of_known_loop():
+    # omega M = 10 ohm, R_sub = omega L_sub = 100 ohm: 100 * 100 / 20000 = 0.5 ohm
+    eddy = dict(m_sub=10 / OMEGA, l_sub=100 / OMEGA, r_sub=100.0)
+    reflected = coilgen.eddy_resistance({"eddy": eddy}, FREQUENCY)
+    print(f"reflected {reflected:.4f} Ohm (expected 0.5000)")
+    assert reflected == pytest.approx(0.5, rel=0.01)
+    assert coilgen.eddy_resistance({"eddy": None}, FREQUENCY) == 0.0
+
+    # A loop ten times more resistive than reactive reflects ten times less
+    eddy["r_sub"] = 1000.0
+    eddy["l_sub"] = 10 / OMEGA
+    reflected = coilgen.eddy_resistance({"eddy": eddy}, FREQUENCY)
+    print(f"reflected {reflected:.4f} Ohm (expected {100 * 1000 / (1000 ** 2 + 100):.4f})")
+    assert reflected == pytest.approx(100 * 1000 / (1000 ** 2 + 100), rel=0.01)
+
+
 @pytest.mark.parametrize("case", ["missing file", "missing key"])
 def test_missing_geometry_fails_clearly(tmp_path, case):
     path = tmp_path / "coil.toml"

@@ -100,3 +100,82 @@ def test_waveform_file_garbled(tmp_path):
     path.write_text("0 0\n1e-12 nanx\n")
     with pytest.raises(post.MeasurementError):
         post.read_waveform(path)
+
+
+def sine(freq, start, stop, step=5e-12, phase=0.0):
+    count = int(round((stop - start) / step))
+    times = [start + index * step for index in range(count + 1)]
+    return times, [math.sin(2 * math.pi * freq * time + phase) for time in times]
+
+
+def test_crossings_and_cycle_frequency_of_sine():
+    times, values = sine(2.4e9, 0.0, 10e-9, phase=-0.5)
+    rising = post.crossings(times, values)
+    falling = post.crossings(times, values, rising=False)
+    # first rising crossing where 2 pi f t = 0.5
+    assert rising[0] == pytest.approx(0.5 / (2 * math.pi * 2.4e9), abs=0.2e-12)
+    assert falling[0] == pytest.approx(rising[0] + 0.5 / 2.4e9, abs=0.2e-12)
+    cycles = post.cycle_frequencies(rising)
+    assert all(freq == pytest.approx(2.4e9, rel=1e-4) for _, freq in cycles)
+
+
+def stepped_cycles(before, after, bump, step=100e-9, period_count=200):
+    """Cycle list: `before` up to the step, `bump` for 3 ns, then `after`."""
+    cycles = []
+    time = step - 40e-9
+    while time < step + 40e-9:
+        if time < step:
+            freq = before
+        elif time < step + 3e-9:
+            freq = bump
+        else:
+            freq = after
+        cycles.append((time, freq))
+        time += 1 / freq
+    return cycles
+
+
+def test_step_excursion_sign_and_size():
+    # code up: frequency must fall; a 2 % rise first is 2 % the wrong way
+    cycles = stepped_cycles(2.40e9, 2.34e9, 2.448e9)
+    assert post.step_excursion(cycles, 100e-9, 3, 4) == pytest.approx(2.0, rel=1e-3)
+    # the same dip on a step down in code is the right way
+    assert post.step_excursion(cycles, 100e-9, 4, 3) == 100.0
+    # code down: frequency must rise; a dip first is the wrong way
+    cycles = stepped_cycles(2.34e9, 2.40e9, 2.2932e9)
+    assert post.step_excursion(cycles, 100e-9, 4, 3) == pytest.approx(2.0, rel=1e-3)
+    # a clean step has no excursion
+    cycles = stepped_cycles(2.40e9, 2.34e9, 2.37e9)
+    assert post.step_excursion(cycles, 100e-9, 3, 4) == 0.0
+
+
+def test_step_excursion_needs_cycles_and_a_change():
+    cycles = stepped_cycles(2.40e9, 2.34e9, 2.37e9)
+    with pytest.raises(post.MeasurementError):
+        post.step_excursion(cycles, 100e-9, 3, 3)
+    with pytest.raises(post.MeasurementError):
+        post.step_excursion(cycles[:5], 100e-9, 3, 4)
+
+
+def test_divider_slips_counts_missing_extra_and_stopped_edges():
+    tank = [index * 0.4e-9 for index in range(1, 2000)]
+    div = [tank[16 * index] + 0.05e-9 for index in range(1, 120)]
+    assert post.divider_slips(tank, div, 0.0, 765e-9) == 0
+    missing = div[:50] + div[51:]
+    assert post.divider_slips(tank, missing, 0.0, 765e-9) == 1
+    extra = sorted(div + [div[60] + 2.1e-9])
+    assert post.divider_slips(tank, extra, 0.0, 765e-9) == 2
+    stopped = div[:60]
+    assert post.divider_slips(tank, stopped, 0.0, 780e-9) == 1
+    with pytest.raises(post.MeasurementError):
+        post.divider_slips(tank, div[:2], 0.0, 780e-9)
+
+
+def test_mode_figures_missing_input_fails(tmp_path):
+    log = "modes_enable t_s=50e-9 final_from_s=100e-9 final_to_s=120e-9\n"
+    with pytest.raises(post.MeasurementError):
+        post.mode_figures(log, tmp_path)
+    log += ("modes_step t_s=120e-9 from=3 to=4\n"
+            "modes_divider from_s=65e-9 to_s=500e-9\nmodes_pass from_s=5e-9 to_s=500e-9\n")
+    with pytest.raises((post.MeasurementError, OSError)):
+        post.mode_figures(log, tmp_path)

@@ -67,7 +67,11 @@ layouts of the core, mirror and bank and the other parts listed there.
 
 The coil model gives 2.015 nH and a Q of 10.1 at 2.4 GHz (differential, tt,
 27 C) on a substrate of 14.8 ohm-cm, and a Q of 8.1 at res high and 85 C
-(`python3 coil/coilgen.py coil/towlo_coil.toml`, model).
+(`python3 coil/coilgen.py coil/towlo_coil.toml`, model). The coil's netlist
+needs the kit's combined ngspice library, `libs.tech/combined/sky130.lib.spice`,
+which xschem and signoff load. With the older `libs.tech/ngspice` library it
+stops on the undefined parameter `sw_sky130_fd_pr__res_generic_m5_rs`. The
+coil's model and its figures are described in doc/coil.rst.
 
 ## Commands
 
