@@ -110,10 +110,11 @@ C {devices/lab_pin.sym} 520 70 0 1 {name=l61 lab=KS}
 C {devices/lab_pin.sym} 480 100 0 0 {name=l62 lab=SWG}
 C {devices/lab_pin.sym} 520 130 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 520 100 0 1 {name=l64 lab=VSS}
-T {KS delay: a 270 fF MOS capacitor against MKN's 25 uA holds KICK
-about 6 ns at ss_cold, while the diode recovers from the tail's first charge
-(tail at 53 % of settled at 1 ns without it, ss_cold).} 450 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 260 0 0 {name=MKC L=8 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {KS delay: a 400 fF MOS capacitor against MKN's 25 uA holds KICK
+until the tail is near its settled current. Opening the pass gate shares
+NB's load with the diode node, which dips and recovers in about 2.5 ns.
+With 270 fF the tail carried only 68 % at KICK at ff_hot (mirror bench).} 450 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 260 0 0 {name=MKC L=8 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 480 260 0 0 {name=l66 lab=KS}
 C {devices/lab_pin.sym} 520 290 0 1 {name=l67 lab=VSS}
