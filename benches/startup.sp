@@ -14,11 +14,12 @@ rcode0 code_drive code0 1k
 rcode1 code_drive code1 1k
 rcode2 code_drive code2 1k
 
-xmirror vdd 0 ibias en nb kick tail towlo_mirror
+xmirror vdd 0 ibias en nb kick tailm towlo_mirror
+vtailsense tail tailm dc 0
 xcore vdd 0 coretp coretn tail kick towlo_core
 vsensep tp coretp dc 0
 vsensen tn coretn dc 0
-xbank vdd 0 tp tn code0 code1 code2 towlo_bank
+xbank vdd 0 en tp tn code0 code1 code2 towlo_bank
 xcoil tp tn 0 towlo_coil
 xbufp vdd 0 en tp clkp towlo_buf
 xbufn vdd 0 en tn clkn towlo_buf
@@ -48,10 +49,10 @@ iprobep 0 tp dc 0 ac 1
 iproben 0 tn dc 0 ac 1 180
 
 .control
-save tp tn vsensep#branch vsensen#branch tail nb
+save tp tn vsensep#branch vsensen#branch vtailsense#branch tail nb
 op
 let tail_v = v(tail)
-let itail_ma = @m.xmirror.xmt.msky130_fd_pr__nfet_01v8[id] * 1e3
+let itail_ma = vtailsense#branch * 1e3
 print itail_ma
 let nb_v = v(nb)
 let cm_v = (v(tp) + v(tn)) / 2

@@ -33,11 +33,11 @@ rdetn vdetn 0 1meg
 foreach step 0 7
   alterparam code = $step
   reset
-  save tp tn en nb kick vdd @m.xfront.xmirror.xmt.msky130_fd_pr__nfet_01v8[id]
+  save tp tn en nb kick vdd v.xfront.vtailsense#branch
   tran 2p 200n 0 2p
   let half = v(vdd)[0] / 2
   let vdiff = v(tp) - v(tn)
-  let itail = @m.xfront.xmirror.xmt.msky130_fd_pr__nfet_01v8[id]
+  let itail = v.xfront.vtailsense#branch
   meas tran ten when v(en)=$&half rise=1
   meas tran tkick when v(kick)=$&half rise=1
   meas tran nbkick find v(nb) at=tkick
@@ -45,7 +45,8 @@ foreach step 0 7
   let nbnear = 0.99 * nbfinal
   meas tran tnb when v(nb)=$&nbnear rise=1
   meas tran itfinal avg itail from=190n to=200n
-  meas tran itkick find itail at=tkick
+  let tkick0 = tkick - 1e-9
+  meas tran itkick avg itail from=$&tkick0 to=$&tkick
   let kick_ns = (tkick - ten) * 1e9
   let tail_ma = itkick * 1e3
   let tail_pct = 100 * itkick / itfinal

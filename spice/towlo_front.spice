@@ -1,15 +1,18 @@
 * Towlo analog front
 
 * The coil stays outside the drawn core as the generated lumped model.
-* Wire loads are estimates from the floorplan: about 0.2 fF/um for the
-* wide tank and bias routes, and 10 fF at each block's clock output.
+* The drawn blocks bring their own wiring in their extracted netlists. The
+* loads below stand for the routes between blocks, which no layout draws
+* yet: about 0.2 fF/um for the wide tank and bias routes, and 10 fF at each
+* clock output.
 
 .subckt towlo_front VDD VSS IBIAS EN CODE0 CODE1 CODE2 TP TN NB KICK CLKP CLKN VDETP VDETN
 
 * bias, core and tank
-xmirror VDD VSS IBIAS EN NB KICK TAIL towlo_mirror
+xmirror VDD VSS IBIAS EN NB KICK TAILM towlo_mirror
+vtailsense TAIL TAILM dc 0
 xcore VDD VSS TP TN TAIL KICK towlo_core
-xbank VDD VSS TP TN CODE0 CODE1 CODE2 towlo_bank
+xbank VDD VSS EN TP TN CODE0 CODE1 CODE2 towlo_bank
 xcoil TP TN VSS towlo_coil
 
 * tank buffers and detector
@@ -17,7 +20,7 @@ xbufp VDD VSS EN TP CLKP towlo_buf
 xbufn VDD VSS EN TN CLKN towlo_buf
 xdet VDD VSS EN KICK NB TP TN VDETP VDETN towlo_det
 
-* estimated wire loads
+* estimated routes between blocks
 cwtp TP VSS 30f
 cwtn TN VSS 30f
 cwtail TAIL VSS 15f

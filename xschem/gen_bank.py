@@ -4,11 +4,32 @@
 import sys
 from pathlib import Path
 
-UNIT_MIM_UM = 12.0       # 2 x 300 fF in series, about 120 fF differential step
-SWITCH_W_UM = 32.0       # about 15 ohm on, so an on cell has Q near 35 at 2.4 GHz
+UNIT_MIM_UM = 12.6       # 2 x 327 fF in series less the off switch: about 137 fF differential step
+SWITCH_W_UM = 80.0       # 11 ohm on at tt (900 ohm um), so an on cell has Q near 40 at 2.4 GHz
+SWITCH_FINGERS = 10
 BIAS_R_L_UM = 20.0       # about 18 kohm of res_high_po, loads the off node lightly
-FIXED_MIM_UM = 23.4      # 1.11 pF across the tank sets code 0 at 2.62 GHz (tt)
-BITS = {0: 1, 1: 2, 2: 4}
+COMMON_R_L_UM = 40.0     # about 36 kohm from each tank side to the common-mode tap
+FIXED_MIM_UM = 12.9      # each of two, about 0.69 pF together: 2.40 GHz near code 3.3 at tt, bank and core extracted
+CELLS = 7
+
+# Thermometer decoder: unit u is on when the code exceeds u, so a code step
+# only adds cells or only removes them. Each entry gives the gate that makes
+# the unit's off level X<u> from the code pins.
+DECODER = [
+    ("nor3", ["CODE0", "CODE1", "CODE2"]),
+    ("nor2", ["CODE1", "CODE2"]),
+    ("aoi21", ["CODE0", "CODE1", "CODE2"]),
+    ("inv", ["CODE2"]),
+    ("oai21", ["CODE0", "CODE1", "CODE2"]),
+    ("nand2", ["CODE1", "CODE2"]),
+    ("nand3", ["CODE0", "CODE1", "CODE2"]),
+]
+
+LOGIC_N_W = 0.5
+LOGIC_P_W = 1.0
+LOGIC_L = 0.5            # static decoder; L 0.5 leaves room for a via between gate and diffusion contacts
+LOW_R1_L_UM = 37.0       # about 34 kohm and 2 kohm: VL near 0.056 VDD at 50 uA
+LOW_R2_L_UM = 2.2
 
 lines = []
 label_count = 0
@@ -24,11 +45,10 @@ def label(x, y, net):
     emit(f"C {{devices/lab_pin.sym}} {x} {y} 0 0 {{name=l{label_count} lab={net}}}")
 
 
-def mos(kind, name, x, y, w, l, d, g, s, b, nf=1):
-    model = {"n": "nfet_01v8", "p": "pfet_01v8"}[kind]
+def mos(model, name, x, y, w, l, d, g, s, b, nf=1):
     emit(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 "
          f"{{name={name} L={l} W={w} nf={nf} mult=1 model={model} spiceprefix=X}}")
-    if kind == "n":
+    if model.startswith("n"):
         label(x + 20, y - 30, d)
         label(x + 20, y + 30, s)
     else:
@@ -38,16 +58,24 @@ def mos(kind, name, x, y, w, l, d, g, s, b, nf=1):
     label(x + 20, y, b)
 
 
-def mim(name, x, y, top, bottom):
+def nmos(name, x, y, d, g, s, w=LOGIC_N_W):
+    mos("nfet_01v8", name, x, y, w, LOGIC_L, d, g, s, "VSS")
+
+
+def pmos(name, x, y, d, g, s, w=LOGIC_P_W):
+    mos("pfet_01v8", name, x, y, w, LOGIC_L, d, g, s, "VDD")
+
+
+def mim(name, x, y, top, bottom, size=UNIT_MIM_UM):
     emit(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 "
-         f"{{name={name} model=cap_mim_m3_1 W={UNIT_MIM_UM} L={UNIT_MIM_UM} MF=1 spiceprefix=X}}")
+         f"{{name={name} model=cap_mim_m3_1 W={size} L={size} MF=1 spiceprefix=X}}")
     label(x, y - 30, top)
     label(x, y + 30, bottom)
 
 
-def resistor(name, x, y, plus, minus):
+def resistor(name, x, y, plus, minus, length):
     emit(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 "
-         f"{{name={name} W=0.35 L={BIAS_R_L_UM} model=res_high_po spiceprefix=X mult=1}}")
+         f"{{name={name} W=0.35 L={length} model=res_high_po spiceprefix=X mult=1}}")
     label(x, y - 30, plus)
     label(x, y + 30, minus)
     label(x - 20, y, "VSS")
@@ -57,53 +85,112 @@ def text(x, y, body, size=0.2):
     emit(f"T {{{body}}} {x} {y} 0 0 {size} {size} {{}}")
 
 
+def gate(kind, unit, inputs, x, y):
+    """Static CMOS gate from the code pins to X<unit>."""
+    out = f"X{unit}"
+    n, p = f"MD{unit}N", f"MD{unit}P"
+    if kind == "inv":
+        (a,) = inputs
+        nmos(f"{n}0", x, y + 80, out, a, "VSS")
+        pmos(f"{p}0", x, y, out, a, "VDD")
+    elif kind in ("nor2", "nor3"):
+        # parallel pull-down, series pull-up
+        chain = ["VDD"] + [f"XP{unit}_{i}" for i in range(len(inputs) - 1)] + [out]
+        for i, a in enumerate(inputs):
+            nmos(f"{n}{i}", x + 80 * i, y + 80, out, a, "VSS")
+            pmos(f"{p}{i}", x + 80 * i, y, chain[i + 1], a, chain[i])
+    elif kind in ("nand2", "nand3"):
+        # series pull-down, parallel pull-up
+        chain = [out] + [f"XN{unit}_{i}" for i in range(len(inputs) - 1)] + ["VSS"]
+        for i, a in enumerate(inputs):
+            nmos(f"{n}{i}", x + 80 * i, y + 80, chain[i], a, chain[i + 1])
+            pmos(f"{p}{i}", x + 80 * i, y, out, a, "VDD")
+    elif kind == "aoi21":
+        # not(a0 a1 + b)
+        a0, a1, b = inputs
+        nmos(f"{n}0", x, y + 80, out, a0, f"XN{unit}_0")
+        nmos(f"{n}1", x + 80, y + 80, f"XN{unit}_0", a1, "VSS")
+        nmos(f"{n}2", x + 160, y + 80, out, b, "VSS")
+        pmos(f"{p}0", x, y, f"XP{unit}_0", a0, "VDD")
+        pmos(f"{p}1", x + 80, y, f"XP{unit}_0", a1, "VDD")
+        pmos(f"{p}2", x + 160, y, out, b, f"XP{unit}_0")
+    elif kind == "oai21":
+        # not((a0 + a1) b)
+        a0, a1, b = inputs
+        nmos(f"{n}0", x, y + 80, f"XN{unit}_0", a0, "VSS")
+        nmos(f"{n}1", x + 80, y + 80, f"XN{unit}_0", a1, "VSS")
+        nmos(f"{n}2", x + 160, y + 80, out, b, f"XN{unit}_0")
+        pmos(f"{p}0", x, y, f"XP{unit}_0", a0, "VDD")
+        pmos(f"{p}1", x + 80, y, out, a1, f"XP{unit}_0")
+        pmos(f"{p}2", x + 160, y, out, b, "VDD")
+    else:
+        raise ValueError(f"unknown gate {kind}")
+
+
 def main(out_path):
     emit("v {xschem version=3.4.5 file_version=1.2}")
     for tag in "GKVSE":
         emit(f"{tag} {{}}")
-    text(-560, -520, "Towlo 3-bit switched MIM bank", 0.5)
-    text(-560, -470, "Written by xschem/gen_bank.py; edit the script, not this file.", 0.22)
+    text(-560, -720, "Towlo 3-bit switched MIM bank", 0.5)
+    text(-560, -670, "Written by xschem/gen_bank.py; edit the script, not this file.", 0.22)
 
     # ports
-    for index, (kind, net) in enumerate([("iopin", "VDD"), ("iopin", "VSS"), ("iopin", "TP"),
+    for index, (kind, net) in enumerate([("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "EN"), ("iopin", "TP"),
                                          ("iopin", "TN"), ("ipin", "CODE0"), ("ipin", "CODE1"),
                                          ("ipin", "CODE2")]):
-        emit(f"C {{devices/{kind}.sym}} -520 {-400 + 30 * index} 0 0 {{name=p{index + 1} lab={net}}}")
+        emit(f"C {{devices/{kind}.sym}} -520 {-600 + 30 * index} 0 0 {{name=p{index + 1} lab={net}}}")
 
-    # drivers, one pair of inverters per bit
-    text(-300, -420, "Bit drivers: GB is the switch's bias (VDD when off), G its gate. Static, so minimum size.")
-    for bit in BITS:
-        x = -300 + 320 * bit
-        mos("p", f"MB{bit}P", x, -330, 1, 0.15, f"GB{bit}", f"CODE{bit}", "VDD", "VDD")
-        mos("n", f"MB{bit}N", x, -250, 0.5, 0.15, f"GB{bit}", f"CODE{bit}", "VSS", "VSS")
-        mos("p", f"MG{bit}P", x + 140, -330, 1, 0.15, f"G{bit}", f"GB{bit}", "VDD", "VDD")
-        mos("n", f"MG{bit}N", x + 140, -250, 0.5, 0.15, f"G{bit}", f"GB{bit}", "VSS", "VSS")
+    # decoder and drivers, one column per unit
+    text(-300, -640, "Thermometer decoder: unit u is on when the code exceeds u. A step therefore only adds\n"
+                     "or only removes units, and the frequency moves one way. Static, W minimum, L 0.5 um.\n"
+                     "G is the switch's gate. GB biases the switch's ends: VL when on, the tank's common\n"
+                     "mode (tap CM) when off, so an off switch never sees the supply plus the swing.")
+    for unit, (kind, inputs) in enumerate(DECODER):
+        x = -300 + 400 * unit
+        gate(kind, unit, inputs, x, -560)
+        pmos(f"MG{unit}P", x, -380, f"G{unit}", f"X{unit}", "VDD")
+        nmos(f"MG{unit}N", x, -300, f"G{unit}", f"X{unit}", "VSS")
+        nmos(f"MB{unit}U", x + 160, -380, "CM", f"X{unit}", f"GB{unit}")
+        nmos(f"MB{unit}N", x + 160, -300, f"GB{unit}", f"G{unit}", "VL")
+    text(-300, -230, "GB pull-up: nfet_01v8 from CM with VDD on its gate. A pfet from CM leaks from the\n"
+                     "tank in power-down, where CM is at VDD and its gate too.")
+
+    # low level of the on state, off while EN is low
+    text(-300, -980, "VL: about 0.1 V while EN is high, so that the tank's common-mode ripple on an on cell's\n"
+                     "A and B never takes them below VSS while the gate sits at VDD. 0 V in power-down.")
+    pmos("ME0P", -300, -900, "ENB", "EN", "VDD")
+    nmos("ME0N", -300, -820, "ENB", "EN", "VSS")
+    pmos("MLS", -140, -900, "LT", "ENB", "VDD", w=2.0)
+    resistor("RL1", 20, -900, "LT", "VL", LOW_R1_L_UM)
+    resistor("RL2", 180, -900, "VL", "VSS", LOW_R2_L_UM)
+
+    # common-mode tap of the tank
+    text(-300, -170, f"CM tap: {COMMON_R_L_UM} um of res_high_po from each side, about 72 kohm across the tank.\n"
+                     "CM draws no DC current in any state, so power-down needs no enable here.")
+    resistor("RCP", -300, -100, "TP", "CM", COMMON_R_L_UM)
+    resistor("RCN", -140, -100, "TN", "CM", COMMON_R_L_UM)
 
     # unit cells: MIM, switch, MIM, with the switch ends biased to GB
-    text(-300, -120, f"Unit cell: {UNIT_MIM_UM} um MIM on each side of a {SWITCH_W_UM} um nfet_01v8 switch "
-                     f"(about 15 ohm on, Q near 35); bias resistors {BIAS_R_L_UM} um of res_high_po.")
-    unit = 0
-    for bit, count in BITS.items():
-        for copy in range(count):
-            x = -300 + 260 * unit
-            a, b = f"A{unit}", f"B{unit}"
-            mim(f"CA{unit}", x, 0, "TP", a)
-            mos("n", f"MS{unit}", x + 60, 100, SWITCH_W_UM, 0.15, a, f"G{bit}", b, "VSS", nf=4)
-            mim(f"CB{unit}", x, 200, b, "TN")
-            resistor(f"RA{unit}", x + 160, 40, a, f"GB{bit}")
-            resistor(f"RB{unit}", x + 160, 160, b, f"GB{bit}")
-            unit += 1
+    # Both MIMs have the top plate on the tank, so TP and TN see the same load.
+    text(-300, -20, f"Unit cell: {UNIT_MIM_UM} um MIM on each side of a {SWITCH_W_UM} um nfet_01v8 switch "
+                    f"(about 11 ohm on at tt); bias resistors {BIAS_R_L_UM} um of res_high_po.")
+    for unit in range(CELLS):
+        x = -300 + 260 * unit
+        a, b = f"A{unit}", f"B{unit}"
+        mim(f"CA{unit}", x, 60, "TP", a)
+        mos("nfet_01v8", f"MS{unit}", x + 60, 160, SWITCH_W_UM, 0.15, a, f"G{unit}", b, "VSS", nf=SWITCH_FINGERS)
+        mim(f"CB{unit}", x, 260, "TN", b)
+        resistor(f"RA{unit}", x + 160, 100, a, f"GB{unit}", BIAS_R_L_UM)
+        resistor(f"RB{unit}", x + 160, 220, b, f"GB{unit}", BIAS_R_L_UM)
 
     # fixed part of the tank capacitance
-    text(-300, 340, f"Fixed MIM across the tank, {FIXED_MIM_UM} um square: brings code 0 to 2.62 GHz at tt "
-                    "with the coil, core and load capacitance.")
-    emit(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} -300 440 0 0 "
-         f"{{name=CFIX model=cap_mim_m3_1 W={FIXED_MIM_UM} L={FIXED_MIM_UM} MF=1 spiceprefix=X}}")
-    label(-300, 410, "TP")
-    label(-300, 470, "TN")
+    text(-300, 400, f"Fixed MIM across the tank, two {FIXED_MIM_UM} um squares in antiparallel so that each side\n"
+                    "carries one bottom plate: puts 2.40 GHz near code 3.3 at tt with the core and bank drawn.")
+    mim("CFIXP", -300, 500, "TP", "TN", FIXED_MIM_UM)
+    mim("CFIXN", -140, 500, "TN", "TP", FIXED_MIM_UM)
 
     Path(out_path).write_text("\n".join(lines) + "\n")
-    print(f"gen_bank: wrote {out_path} with {unit} unit cells")
+    print(f"gen_bank: wrote {out_path} with {CELLS} unit cells")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,64 @@
+Crossings, mismatch and mode changes
+====================================
+
+The sign-off corners hold process, supply, temperature and passives
+together: slow transistors come with low supply and high resistors and
+capacitors, fast ones with high supply and low passives. The specification's
+ranges also allow the crossings below, where one of those pairs turns
+against the other. Each block's shortest bench is run there by
+``make crossings``, outside CI, and the table that it writes is included
+below with the commit that made it. Failures stay in the table.
+
+=================  =======  ======  =====  ======================
+Corner             Process  Supply  Temp   Resistors, capacitors
+=================  =======  ======  =====  ======================
+ss_cold_rclow      ss       1.62 V  -40 C  low
+ss_hot_rclow       ss       1.62 V  85 C   low
+ff_hot_rchigh      ff       1.98 V  85 C   high
+ff_cold_rchigh     ff       1.98 V  -40 C  high
+ff_lowv_hot        ff       1.62 V  85 C   low
+=================  =======  ======  =====  ======================
+
+These corners are defined in ``signoff/crossings/towlo_crossings.toml``,
+which includes the macro's configuration, so every row is judged there as
+it is in CI. The core is simulated from its extracted layout wherever the
+macro's configuration names a layout.
+
+.. include:: sweeps/crossings.rst
+
+Mismatch
+--------
+
+CI runs the detector with 20 mismatch samples at tt and the silent-tank
+divider with 20 samples at tt. ``make mismatch`` adds the detector with 20
+samples at ff_hot, its worst corner, and the wake bench with 10 samples at
+ss_cold, the slowest-starting corner. The start relies on the circuit's own
+asymmetry (KICK's small capacitor to TP), so every sample must start.
+
+.. include:: sweeps/mismatch.rst
+
+Mode changes
+------------
+
+The modes bench runs the whole circuit with its self-test logic through
+the changes that a PLL and a tester make, in one transient:
+
+=========  ===============================================================
+Time       Change
+=========  ===============================================================
+5 ns       EN rises (first wake), TM is high, code 3
+30 ns      EN falls for 20 ns, then rises again (second wake)
+120 ns     code 3 to 4, while running
+150 ns     code 4 to 0
+180 ns     code 0 to 7
+210 ns     code 7 to 0
+240 ns     code 0 to 3
+300 ns     TM falls, in the middle of the self-test window
+500 ns     end, after the time at which the window would have reported
+=========  ===============================================================
+
+Its rows, at tt and ss_cold, are the second wake (at most 100 ns), the
+largest move of the frequency the wrong way after a step (at most 1 %), the
+number of divided periods that do not hold exactly 16 tank cycles or a stop
+of the divided clock (none), and PASS, which must stay low because EN and
+then TM restart the window before it ends.
