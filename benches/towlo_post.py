@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Towlo bench post-processing"""
 
+import bisect
 import math
 import os
 import sys
@@ -176,21 +177,36 @@ def step_excursion(cycles, step_time, from_code, to_code, settle=20e-9, span=30e
     return max(0.0, 100 * worst / before)
 
 
-def divider_slips(tank_edges, divider_edges, start, end, ratio=16):
-    """Divided periods that hold other than `ratio` tank cycles, plus a stop."""
+def divider_lost_cycles(tank_edges, divider_edges, start, end, ratio=16):
+    """Tank cycles that the divider lost or gained, plus one for a stop.
+
+    Each divided edge k is timed against tank edge i0 + ratio k. A divider
+    that counts right keeps that latency, apart from a slow drift as the
+    swing and frequency move; a lost or extra count moves it by a whole
+    tank period. Moves above three quarters of a period count as slips.
+    """
     edges = [time for time in divider_edges if start <= time <= end]
     if len(edges) < 3:
         raise MeasurementError("fewer than three divided edges in the window")
-    slips = 0
-    for first, second in zip(edges, edges[1:]):
-        cycles = sum(1 for time in tank_edges if first < time <= second)
-        if cycles != ratio:
-            slips += 1
+    first = bisect.bisect_left(tank_edges, edges[0]) - 1
+    if first < 0:
+        raise MeasurementError("no tank edge before the first divided edge")
+    lost = 0
+    latency = None
+    for count, edge in enumerate(edges):
+        index = first + ratio * count
+        if index + 1 >= len(tank_edges):
+            raise MeasurementError("the divided clock runs past the tank's last edge")
+        period = tank_edges[index + 1] - tank_edges[index]
+        delay = edge - tank_edges[index]
+        if latency is not None and abs(delay - latency) > 0.75 * period:
+            lost += max(1, round(abs(delay - latency) / period))
+        latency = delay
     periods = [second - first for first, second in zip(edges, edges[1:])]
     typical = sorted(periods)[len(periods) // 2]
     if end - edges[-1] > 2 * typical:
-        slips += 1
-    return slips
+        lost += 1
+    return lost
 
 
 def read_waveform(path):
@@ -288,8 +304,9 @@ def mode_figures(log, folder):
         worst = max(worst, excursion)
 
     # Divider through the steps and the dropped test mode
-    slips = divider_slips(tank_edges, crossings(div_times, div), divider[0]["from_s"], divider[0]["to_s"])
-    print(f"modes: {slips} divided periods other than 16 tank cycles")
+    lost = divider_lost_cycles(tank_edges, crossings(div_times, div),
+                               divider[0]["from_s"], divider[0]["to_s"])
+    print(f"modes: the divider lost or gained {lost} tank cycles")
 
     # PASS must stay low: EN and TM both restart the window before it ends
     start, stop = window[0]["from_s"], window[0]["to_s"]
@@ -297,7 +314,7 @@ def mode_figures(log, folder):
     return {
         "mode_rewake_ns": rewake * 1e9,
         "mode_wrong_way_pct": worst,
-        "mode_div_slips": slips,
+        "mode_div_lost": lost,
         "mode_pass_high": 1 if high else 0,
     }
 

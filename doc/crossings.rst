@@ -59,6 +59,9 @@ Time       Change
 
 Its rows, at tt and ss_cold, are the second wake (at most 100 ns), the
 largest move of the frequency the wrong way after a step (at most 1 %), the
-number of divided periods that do not hold exactly 16 tank cycles or a stop
-of the divided clock (none), and PASS, which must stay low because EN and
-then TM restart the window before it ends.
+number of tank cycles that the divider loses or gains, or a stop of the
+divided clock (none), and PASS, which must stay low because EN and then TM
+restart the window before it ends. Each divided edge is timed against the
+tank edge that it should follow (16 cycles after the last one); the delay
+drifts slowly as swing and frequency move, and a jump of more than three
+quarters of a tank period counts as lost or gained cycles.

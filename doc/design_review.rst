@@ -170,17 +170,29 @@ run and by reading the netlists; their failing cases are simulation results.
        VDD plus about 96 % of the tank's swing: node A0 reached 2.61 V at
        ff_hot, code 0, across a 1.8 V device.
      - serious
-     - V5_FIX
-     - V5_COVER
+     - An off switch's drain and source are biased through 20 um of
+       res_high_po to CM, a tap of the tank's common mode (40 um of
+       res_high_po from each side), by an nfet_01v8 with the decoder's off
+       level on its gate. An on switch's ends go to VL, about 0.1 V while EN
+       is high and 0 V in power-down. The largest voltage across any device
+       that the tank reaches is 1.88 V at ff_hot (stress bench, core, mirror
+       and bank extracted).
+     - Project row stress_max (stress bench, at most 1.98 V at every
+       corner): codes 0, 1 and 7, gate-drain, gate-source and drain-source
+       of the core pairs, the bank switches and their bias switches, the
+       buffer input stages and the detector followers.
    * - V6
      - A code step broke before it made: at tt, code 3 to 4 moved the
        frequency from 2.401 to 2.529 GHz for 4 ns (5.3 % the wrong way)
        before it settled at 2.340 GHz.
      - serious
-     - V6_FIX
+     - The bank is seven equal units behind a thermometer decoder, so a step
+       only adds or only removes units, and a unit that turns on only adds
+       capacitance. At tt the modes bench shows at most 0.21 % the wrong way
+       over its five steps (schematic bank).
      - Project row mode_wrong_way (modes bench at tt and ss_cold: steps 3
        to 4, 4 to 0, 0 to 7, 7 to 0 and 0 to 3 while running, at most 1 %
-       the wrong way), with mode_div_slips, mode_rewake and mode_pass_rule
+       the wrong way), with mode_div_lost, mode_rewake and mode_pass_rule
        from the same run.
    * - V7
      - The top bench's count over the 16-cycle window reads 25.6 for a

@@ -140,6 +140,16 @@ Single-point AC results are scalars
    vectors, so ``real(v(x)[0])`` failed. The bench takes ``real()`` and
    ``imag()`` without an index.
 
+Divider slips read from the delay's drift
+   The modes bench first counted the tank cycles between successive
+   divided edges and reported four slips at ss_cold. Three of them were
+   the divider's own delay drifting by 110 to 240 ps as the code steps moved
+   the clock swing, which moves a divided edge across a tank edge without
+   any miscount. The bench now times each divided edge against the tank edge
+   that it should follow and counts only jumps of more than three quarters
+   of a period. The fourth, at the step from code 0 to 7, was real (see the
+   bank's turn-on below).
+
 Self-test logic
 ---------------
 

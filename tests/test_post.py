@@ -157,18 +157,27 @@ def test_step_excursion_needs_cycles_and_a_change():
         post.step_excursion(cycles[:5], 100e-9, 3, 4)
 
 
-def test_divider_slips_counts_missing_extra_and_stopped_edges():
+def test_divider_lost_cycles_ignores_drift_and_counts_slips():
     tank = [index * 0.4e-9 for index in range(1, 2000)]
-    div = [tank[16 * index] + 0.05e-9 for index in range(1, 120)]
-    assert post.divider_slips(tank, div, 0.0, 765e-9) == 0
-    missing = div[:50] + div[51:]
-    assert post.divider_slips(tank, missing, 0.0, 765e-9) == 1
+    div = [tank[16 * index] + 0.2e-9 for index in range(1, 120)]
+    assert post.divider_lost_cycles(tank, div, 0.0, 765e-9) == 0
+
+    # latency drifting by 0.3 of a period over ten divided periods
+    drift = [edge + 0.12e-9 * min(max(index - 50, 0), 10) / 10 for index, edge in enumerate(div)]
+    assert post.divider_lost_cycles(tank, drift, 0.0, 765e-9) == 0
+
+    # one tank cycle missed, then seven
+    one = div[:60] + [edge + 0.4e-9 for edge in div[60:]]
+    assert post.divider_lost_cycles(tank, one, 0.0, 765e-9) == 1
+    seven = div[:60] + [edge + 2.8e-9 for edge in div[60:]]
+    assert post.divider_lost_cycles(tank, seven, 0.0, 765e-9) == 7
+
+    # an extra divided edge and a stop
     extra = sorted(div + [div[60] + 2.1e-9])
-    assert post.divider_slips(tank, extra, 0.0, 765e-9) == 2
-    stopped = div[:60]
-    assert post.divider_slips(tank, stopped, 0.0, 780e-9) == 1
+    assert post.divider_lost_cycles(tank, extra, 0.0, 765e-9) > 0
+    assert post.divider_lost_cycles(tank, div[:60], 0.0, 765e-9) == 1
     with pytest.raises(post.MeasurementError):
-        post.divider_slips(tank, div[:2], 0.0, 780e-9)
+        post.divider_lost_cycles(tank, div[:2], 0.0, 765e-9)
 
 
 def test_mode_figures_missing_input_fails(tmp_path):
