@@ -58,6 +58,38 @@ Tank frequency far above the band
    after the core pairs were doubled) and 12 um unit MIMs bring the band to
    2.61 to 2.18 GHz at tt (tune bench).
 
+Extracted mirror voided the wake bench
+   With the mirror simulated from its layout, the wake bench stopped on "no
+   such vector as itail": extraction renames devices and splits the tail
+   device into fingers, so its device-current probe no longer existed. A
+   0 V source between the mirror's TAIL and the core now carries the tail
+   current in every bench.
+
+KICK on a part-settled tail
+   With a 270 fF delay capacitor the tail carried 68 to 70 % of its settled
+   current when KICK rose at tt and ff_hot on the schematic (mirror bench),
+   because opening NB's pass gate shares NB's load with the diode node,
+   which dips and recovers in about 2.5 ns. A 6 x 8 um capacitor (about
+   400 fF) brings it to 90.3 to 98.6 % extracted.
+
+Bank band below the schematic's
+   The drawn bank ran the band 3.9 % below the schematic at tt: 169 fF more
+   differential capacitance at code 0. Magic adds each MIM's met3-met4
+   overlap beside the device (15.7 fF beside a 12.6 um unit, against 327 fF
+   in the device), the switch's interdigitated strips add about 15.6 fF from
+   A to B in each unit, and the plates and buses add capacitance to the
+   substrate. The fixed MIM went from 2 x 14.25 um to 2 x 12.9 um, so the
+   extracted band holds 2.40 GHz inside it. Because the first of these is an
+   extraction artefact that the silicon will not show, the silicon band
+   should run about 1.7 % above the extracted one.
+
+Bank DRC
+   Via2 pads stuck out of 0.3 um met3 tracks and left 0.015 um notches
+   (m3.2), via stacks at the common-mode resistors fell under met3's
+   minimum area (m3.6), and the switch diffusions lay more than 15 um from a
+   substrate tap (LU.2). The tracks are 0.46 um at a 0.8 um pitch, the
+   stacks carry 0.6 um met3 patches, and each switch has its own p+ ring.
+
 Detector
 --------
 
@@ -134,6 +166,11 @@ Phase-noise bench
    source's DC value (its first PWL point, 0 V) held the core off at the
    operating point until it was given ``dc {vdd}``; and a differential probe
    of 0.5 A per side read half the impedance.
+
+Stress bench skipped its last device
+   ngspice word lists index from 1, and ``$list[0]`` also returns the first
+   word, so a loop from 0 measured the first device twice and never the
+   last. The loop runs from 1 to the count.
 
 Single-point AC results are scalars
    In the core's conductance bench a one-point ``.ac`` gives scalar
