@@ -43,13 +43,13 @@ set gates = ( tn tp tn tp xfront.xbufp.x xfront.xbufp.x xfront.xbufn.x xfront.xb
 set sources = ( vdd vdd xfront.tail xfront.tail vss vdd vss vdd vdetp vdetp vdetn )
 set bank_nets = ( xfront.xbank.cm xfront.xbank.vl )
 foreach unit 0 1 2 3 4 5 6
-  set devices = ( $devices bank.ms$unit bank.mb{$unit}u bank.mb{$unit}n )
-  set drains = ( $drains xfront.xbank.a$unit xfront.xbank.cm xfront.xbank.gb$unit )
-  set gates = ( $gates xfront.xbank.g$unit xfront.xbank.x$unit xfront.xbank.g$unit )
-  set sources = ( $sources xfront.xbank.b$unit xfront.xbank.gb$unit xfront.xbank.vl )
+  set devices = ( $devices bank.ms$unit bank.mb{$unit}u bank.mb{$unit}n bank.mla$unit bank.mlb$unit )
+  set drains = ( $drains xfront.xbank.a$unit xfront.xbank.cm xfront.xbank.gb$unit xfront.xbank.a$unit xfront.xbank.b$unit )
+  set gates = ( $gates xfront.xbank.g$unit xfront.xbank.x$unit xfront.xbank.g$unit xfront.xbank.g$unit xfront.xbank.g$unit )
+  set sources = ( $sources xfront.xbank.b$unit xfront.xbank.gb$unit xfront.xbank.vl xfront.xbank.vl xfront.xbank.vl )
   set bank_nets = ( $bank_nets xfront.xbank.a$unit xfront.xbank.b$unit xfront.xbank.g$unit xfront.xbank.x$unit xfront.xbank.gb$unit )
 end
-let count = 32
+let count = 46
 
 let worst = 0
 set worst_device = none

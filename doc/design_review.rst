@@ -188,8 +188,14 @@ run and by reading the netlists; their failing cases are simulation results.
      - serious
      - The bank is seven equal units behind a thermometer decoder, so a step
        only adds or only removes units, and a unit that turns on only adds
-       capacitance. At tt the modes bench shows at most 0.21 % the wrong way
-       over its five steps (schematic bank).
+       capacitance. At ss, -40 C a step from 0 to 7 first left six switches
+       half on for several nanoseconds while their ends discharged through
+       18 kohm, the tank fell from 1.35 to 0.49 V and the divider lost seven
+       cycles. Each unit now has pull-downs from its switch's ends to VL, and
+       VL is held by a flipped voltage follower that sinks the step's charge.
+       The same step now dips to 0.79 V and loses no cycle, with at most
+       0.64 % the wrong way (modes bench at ss_cold, core, mirror and bank
+       extracted).
      - Project row mode_wrong_way (modes bench at tt and ss_cold: steps 3
        to 4, 4 to 0, 0 to 7, 7 to 0 and 0 to 3 while running, at most 1 %
        the wrong way), with mode_div_lost, mode_rewake and mode_pass_rule

@@ -83,6 +83,17 @@ Bank band below the schematic's
    extraction artefact that the silicon will not show, the silicon band
    should run about 1.7 % above the extracted one.
 
+Bank switches half on after a large step
+   At ss_cold a step from code 0 to 7 while running let the tank fall from
+   1.35 to 0.49 V and the divider lose seven cycles (modes bench). The six
+   switches' gates rose within a nanosecond, but their ends sat at the
+   common mode (about 0.9 V) and fell to VL only through 18 kohm, so the
+   switches spent several nanoseconds in their lossy region. Small
+   pull-downs from A and B to VL alone did not help, because the 14 of them
+   dumped about 5 pF into VL and lifted it to 0.62 V through the 2 kohm
+   divider. A flipped voltage follower with a 20 um sink now holds VL, and
+   the same step dips to 0.79 V with no lost cycle.
+
 Bank DRC
    Via2 pads stuck out of 0.3 um met3 tracks and left 0.015 um notches
    (m3.2), via stacks at the common-mode resistors fell under met3's

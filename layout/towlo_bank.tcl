@@ -71,12 +71,16 @@ device towlo_bank_nlogic nfet_01v8 {w 0.5 l 0.5 nf 1 guard 0}
 device towlo_bank_plogic pfet_01v8 {w 1 l 0.5 nf 1 guard 0}
 device towlo_bank_plevel pfet_01v8 {w 2 l 0.5 nf 1 guard 0}
 device towlo_bank_switch nfet_01v8 {w 8 l 0.15 nf 10 guard 0}
+device towlo_bank_pull_top nfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 1 botc 0}
+device towlo_bank_pull_bottom nfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 0 botc 1}
+device towlo_bank_follow nfet_01v8 {w 4 l 0.5 nf 1 guard 0}
+device towlo_bank_sink nfet_01v8 {w 5 l 0.15 nf 4 guard 0}
 device towlo_bank_unit cap_mim_m3_1 {w 12.6 l 12.6}
 device towlo_bank_fixed cap_mim_m3_1 {w 12.9 l 12.9}
 device towlo_bank_rbias res_high_po_0p35 {l 20 guard 0}
 device towlo_bank_rcommon res_high_po_0p35 {l 40 guard 0}
 device towlo_bank_rupper res_high_po_0p35 {l 37 guard 0}
-device towlo_bank_rlower res_high_po_0p35 {l 2.2 guard 0}
+device towlo_bank_rlower res_high_po_0p35 {l 3.4 guard 0}
 
 load towlo_bank -silent
 box values 0 0 0 0
@@ -102,16 +106,21 @@ set pins {}
 set terminal(n) {0.0 -0.525}
 set terminal(p) {-0.25 -0.82}
 set terminal(plevel) {-0.6 -1.32}
+set terminal(follow) {-1.75 -2.275}
 set cellname(n) towlo_bank_nlogic
 set cellname(p) towlo_bank_plogic
 set cellname(plevel) towlo_bank_plevel
+set cellname(follow) towlo_bank_follow
 
-proc logic {kind x drain gate source} {
+proc logic {kind x drain gate source {y ""}} {
     global logic_y terminal cellname pins
-    place $cellname($kind) $x $logic_y
+    if {$y eq ""} {
+        set y $logic_y
+    }
+    place $cellname($kind) $x $y
     lassign $terminal($kind) strip_dy gate_dy
-    set strip_y [expr {$logic_y + $strip_dy}]
-    set gate_y [expr {$logic_y + $gate_dy}]
+    set strip_y [expr {$y + $strip_dy}]
+    set gate_y [expr {$y + $gate_dy}]
     dot 1 [expr {$x - 0.395}] $strip_y
     dot 1 [expr {$x + 0.395}] $strip_y
     dot 1 $x $gate_y
@@ -264,6 +273,26 @@ for {set unit 0} {$unit < 7} {incr unit} {
     tag GB$unit m2 [expr {$gb_x - 0.1}] -12.05 [expr {$gb_x + 0.1}] 12.05
     lappend pins [list GB$unit $gb_x 12.05]
 
+    # Pull-downs to VL right of the switch ring, A above and B below
+    # Each is the mirror of the other, and G reaches both over the ring on met2.
+    set pull_x [expr {$cx + 5.6}]
+    set vl_x [expr {$cx + 7.6}]
+    place towlo_bank_pull_top $pull_x 2.5
+    place towlo_bank_pull_bottom $pull_x -2.5
+    rect m2 [expr {$cx - 3.1}] -4.93 [expr {$cx - 2.9}] 4.93
+    rect m2 [expr {$cx - 3.185}] 4.15 [expr {$cx - 2.815}] 4.93
+    rect m2 [expr {$cx - 3.185}] -4.93 [expr {$cx - 2.815}] -4.15
+    foreach side {1 -1} {
+        rect m1 [expr {$cx + 4.5}] [expr {$side * 2.8}] [expr {$pull_x - 0.12}] [expr {$side * 3.2}]
+        dot 1 [expr {$cx + 4.7}] [expr {$side * 3.0}]
+        rect m2 [expr {$cx + 2.5}] [expr {min($side * 2.8, $side * 3.2)}] [expr {$cx + 4.9}] [expr {max($side * 2.8, $side * 3.2)}]
+        rect m1 [expr {$pull_x + 0.12}] [expr {min($side * 1.0, $side * 1.4)}] [expr {$vl_x + 0.2}] [expr {max($side * 1.0, $side * 1.4)}]
+        dot 1 $vl_x [expr {$side * 1.2}]
+        rect m2 [expr {$cx - 3.1}] [expr {min($side * 4.62, $side * 4.93)}] [expr {$pull_x + 0.2}] [expr {max($side * 4.62, $side * 4.93)}]
+        dot 1 $pull_x [expr {$side * 4.775}]
+    }
+    lappend pins [list VL $vl_x 1.2]
+
     # Decoder, driver and bias switches
     lassign $decoder($unit) p_devices n_devices
     lappend p_devices [list p G$unit X$unit VDD]
@@ -271,7 +300,7 @@ for {set unit 0} {$unit < 7} {incr unit} {
     logic_rows $cx $p_devices $n_devices
 }
 
-puts "towlo_bank: buses, fixed MIM, tap and VL resistors"
+puts "towlo_bank: buses, fixed MIM, tap and VL follower"
 
 # Lay the TP and TN buses
 foreach name {TP TN} side {1 -1} {
@@ -316,28 +345,62 @@ foreach centre {172.0 190.0} top {1 -1} {
     }
 }
 
-# VL divider: RL1 from LT, RL2 to VSS
-set rl1_x 201.0
-set rl2_x 203.0
-set vl_x 200.0
-set lt_x 205.0
-place towlo_bank_rupper $rl1_x 0
-place towlo_bank_rlower $rl2_x -10.0
-dot 1 $rl1_x 19.0
-dot 1 $rl1_x -19.0
-dot 1 $rl2_x -7.5
-dot 1 $rl2_x -12.9
-rect m2 [expr {$rl1_x - 0.13}] 18.85 [expr {$lt_x + 0.1}] 19.15
-rect m2 [expr {$lt_x - 0.1}] 18.85 [expr {$lt_x + 0.1}] 19.15
+# VL follower: RL1 from LT to VR, RL3 from LT to Z, RL2 from VT to VSS
+set lt_x 217.0
+foreach x {201.0 203.0} {
+    place towlo_bank_rupper $x 0
+    dot 1 $x 19.0
+    dot 1 $x -19.0
+}
+rect m2 200.87 18.85 [expr {$lt_x + 0.1}] 19.15
 lappend pins [list LT $lt_x 19.15]
-rect m2 [expr {$vl_x - 0.1}] -19.15 [expr {$rl1_x + 0.13}] -18.85
-rect m2 [expr {$vl_x - 0.1}] -7.65 [expr {$rl2_x + 0.13}] -7.35
-lappend pins [list VL $vl_x -7.35]
-tag VL m2 [expr {$vl_x - 0.1}] -7.65 [expr {$rl2_x + 0.13}] -7.35
-lappend pins [list VSS $rl2_x -12.9]
+lappend pins [list VR 201.0 -19.0]
+lappend pins [list Z 203.0 -19.0]
+place towlo_bank_rlower 205.0 -12.0
+dot 1 205.0 -9.8
+dot 1 205.0 -14.2
+rect m2 204.87 -9.95 206.1 -9.65
+lappend pins [list VT 206.0 -9.8]
+lappend pins [list VSS 205.0 -14.2]
 
-# Enable inverter and VL switch
-logic_rows 176.0 {{p ENB EN VDD} {plevel LT ENB VDD}} {{ENB EN VSS}}
+# Replica MLR and follower MLF side by side, sink MLK beside them, in one tap ring
+# The replica's gate joins its drain on met1, so VR takes one drop here.
+set replica_x 208.0
+place towlo_bank_follow $replica_x -5.0
+rect m1 [expr {$replica_x - 0.51}] -7.39 [expr {$replica_x + 0.05}] -6.9
+dot 1 [expr {$replica_x - 0.395}] -6.0
+dot 1 [expr {$replica_x + 0.395}] -6.0
+lappend pins [list VR [expr {$replica_x - 0.395}] -6.0]
+lappend pins [list VT [expr {$replica_x + 0.395}] -6.0]
+logic follow 210.0 Z VR VL -5.0
+set sink_x 213.5
+place towlo_bank_sink $sink_x -5.0
+rect m1 211.7 -2.34 [expr {$sink_x + 0.865}] -2.11
+rect m1 211.7 -7.89 [expr {$sink_x + 0.385}] -7.66
+dot 1 211.9 -2.225
+dot 1 211.9 -7.775
+rect m2 211.8 -7.775 212.0 -2.225
+tag Z m2 211.8 -7.775 212.0 -2.225
+lappend pins [list Z 211.9 -7.775]
+for {set k 0} {$k <= 4} {incr k} {
+    set strip_x [expr {$sink_x + ($k - 2) * 0.48}]
+    if {$k % 2} {
+        via 1 [expr {$strip_x - 0.13}] -4.7 [expr {$strip_x + 0.13}] -2.7
+    } else {
+        via 1 [expr {$strip_x - 0.13}] -7.3 [expr {$strip_x + 0.13}] -5.3
+    }
+}
+rect m2 [expr {$sink_x - 1.2}] -7.4 [expr {$sink_x + 1.2}] -5.2
+lappend pins [list VSS $sink_x -7.4]
+rect m2 [expr {$sink_x - 0.7}] -4.8 [expr {$sink_x + 1.9}] -2.6
+tag VL m2 [expr {$sink_x - 0.7}] -4.8 [expr {$sink_x + 1.9}] -2.6
+lappend pins [list VL [expr {$sink_x + 1.8}] -4.8]
+ring psc psd 206.6 -9.0 216.0 -1.0
+dot 1 206.95 -9.0
+lappend pins [list VSS 206.95 -9.0]
+
+# Enable inverter, LT switch and VL clamp for power-down
+logic_rows 176.0 {{p ENB EN VDD} {plevel LT ENB VDD}} {{ENB EN VSS} {VL ENB VSS}}
 
 # Bring the port nets to the left edge, where they are labelled
 set left_x -12.0

@@ -7,6 +7,7 @@ from pathlib import Path
 UNIT_MIM_UM = 12.6       # 2 x 327 fF in series less the off switch: about 137 fF differential step
 SWITCH_W_UM = 80.0       # 11 ohm on at tt (900 ohm um), so an on cell has Q near 40 at 2.4 GHz
 SWITCH_FINGERS = 10
+PULL_W_UM = 4.0          # about 300 ohm at ss_cold: takes A or B (0.37 pF) from CM to VL in 0.4 ns
 BIAS_R_L_UM = 20.0       # about 18 kohm of res_high_po, loads the off node lightly
 COMMON_R_L_UM = 40.0     # about 36 kohm from each tank side to the common-mode tap
 FIXED_MIM_UM = 12.9      # each of two, about 0.69 pF together: 2.40 GHz near code 3.3 at tt, bank and core extracted
@@ -28,8 +29,12 @@ DECODER = [
 LOGIC_N_W = 0.5
 LOGIC_P_W = 1.0
 LOGIC_L = 0.5            # static decoder; L 0.5 leaves room for a via between gate and diffusion contacts
-LOW_R1_L_UM = 37.0       # about 34 kohm and 2 kohm: VL near 0.056 VDD at 50 uA
-LOW_R2_L_UM = 2.2
+LOW_R1_L_UM = 37.0       # about 34 kohm: replica current near 28 uA at tt
+LOW_R2_L_UM = 3.4        # about 3 kohm: VT, and so VL, from 0.07 V (ss_cold) to 0.11 V (ff_hot)
+LOW_R3_L_UM = 37.0       # about 34 kohm: with Z 0.2 V below VR, MLF runs near the replica current
+FOLLOW_W_UM = 4.0        # replica and follower, L 0.5 for matching
+SINK_W_UM = 20.0         # sinks about 5 mA at 0.3 V, the charge of seven units turning on
+SINK_FINGERS = 4
 
 lines = []
 label_count = 0
@@ -156,13 +161,20 @@ def main(out_path):
                      "tank in power-down, where CM is at VDD and its gate too.")
 
     # low level of the on state, off while EN is low
-    text(-300, -980, "VL: about 0.1 V while EN is high, so that the tank's common-mode ripple on an on cell's\n"
-                     "A and B never takes them below VSS while the gate sits at VDD. 0 V in power-down.")
+    text(-300, -1100, "VL: about 0.1 V while EN is high, so that the tank's common-mode ripple on an on cell's\n"
+                      "A and B never takes them below VSS while the gate sits at VDD. 0 V in power-down.\n"
+                      "A flipped voltage follower holds it: VT from the replica MLR sets VL one matched V_GS\n"
+                      "below VR, and MLK sinks the 4 pC that seven units dump through their pull-downs.")
     pmos("ME0P", -300, -900, "ENB", "EN", "VDD")
     nmos("ME0N", -300, -820, "ENB", "EN", "VSS")
     pmos("MLS", -140, -900, "LT", "ENB", "VDD", w=2.0)
-    resistor("RL1", 20, -900, "LT", "VL", LOW_R1_L_UM)
-    resistor("RL2", 180, -900, "VL", "VSS", LOW_R2_L_UM)
+    resistor("RL1", 20, -900, "LT", "VR", LOW_R1_L_UM)
+    mos("nfet_01v8", "MLR", 120, -900, FOLLOW_W_UM, 0.5, "VR", "VR", "VT", "VSS")
+    resistor("RL2", 220, -900, "VT", "VSS", LOW_R2_L_UM)
+    resistor("RL3", 320, -900, "LT", "Z", LOW_R3_L_UM)
+    mos("nfet_01v8", "MLF", 420, -900, FOLLOW_W_UM, 0.5, "Z", "VR", "VL", "VSS")
+    mos("nfet_01v8", "MLK", 520, -900, SINK_W_UM, 0.15, "VL", "Z", "VSS", "VSS", nf=SINK_FINGERS)
+    nmos("MLD", 620, -900, "VL", "ENB", "VSS")
 
     # common-mode tap of the tank
     text(-300, -170, f"CM tap: {COMMON_R_L_UM} um of res_high_po from each side, about 72 kohm across the tank.\n"
@@ -173,15 +185,19 @@ def main(out_path):
     # unit cells: MIM, switch, MIM, with the switch ends biased to GB
     # Both MIMs have the top plate on the tank, so TP and TN see the same load.
     text(-300, -20, f"Unit cell: {UNIT_MIM_UM} um MIM on each side of a {SWITCH_W_UM} um nfet_01v8 switch "
-                    f"(about 11 ohm on at tt); bias resistors {BIAS_R_L_UM} um of res_high_po.")
+                    f"(about 11 ohm on at tt); bias resistors {BIAS_R_L_UM} um of res_high_po.\n"
+                    "MLA and MLB take A and B to VL as G rises. Through the bias resistors alone a switch\n"
+                    "would sit half on for several ns at ss, -40 C, and the tank would lose most of its swing.")
     for unit in range(CELLS):
-        x = -300 + 260 * unit
+        x = -300 + 300 * unit
         a, b = f"A{unit}", f"B{unit}"
         mim(f"CA{unit}", x, 60, "TP", a)
         mos("nfet_01v8", f"MS{unit}", x + 60, 160, SWITCH_W_UM, 0.15, a, f"G{unit}", b, "VSS", nf=SWITCH_FINGERS)
         mim(f"CB{unit}", x, 260, "TN", b)
         resistor(f"RA{unit}", x + 160, 100, a, f"GB{unit}", BIAS_R_L_UM)
         resistor(f"RB{unit}", x + 160, 220, b, f"GB{unit}", BIAS_R_L_UM)
+        mos("nfet_01v8", f"MLA{unit}", x + 240, 100, PULL_W_UM, 0.15, a, f"G{unit}", "VL", "VSS")
+        mos("nfet_01v8", f"MLB{unit}", x + 240, 220, PULL_W_UM, 0.15, b, f"G{unit}", "VL", "VSS")
 
     # fixed part of the tank capacitance
     text(-300, 400, f"Fixed MIM across the tank, two {FIXED_MIM_UM} um squares in antiparallel so that each side\n"

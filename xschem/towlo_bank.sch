@@ -331,7 +331,9 @@ C {devices/lab_pin.sym} 2280 -300 0 0 {name=l248 lab=VSS}
 T {GB pull-up: nfet_01v8 from CM with VDD on its gate. A pfet from CM leaks from the
 tank in power-down, where CM is at VDD and its gate too.} -300 -230 0 0 0.2 0.2 {}
 T {VL: about 0.1 V while EN is high, so that the tank's common-mode ripple on an on cell's
-A and B never takes them below VSS while the gate sits at VDD. 0 V in power-down.} -300 -980 0 0 0.2 0.2 {}
+A and B never takes them below VSS while the gate sits at VDD. 0 V in power-down.
+A flipped voltage follower holds it: VT from the replica MLR sets VL one matched V_GS
+below VR, and MLK sinks the 4 pC that seven units dump through their pull-downs.} -300 -1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -900 0 0 {name=ME0P L=0.5 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -930 0 0 {name=l249 lab=VDD}
 C {devices/lab_pin.sym} -280 -870 0 0 {name=l250 lab=ENB}
@@ -349,161 +351,257 @@ C {devices/lab_pin.sym} -160 -900 0 0 {name=l259 lab=ENB}
 C {devices/lab_pin.sym} -120 -900 0 0 {name=l260 lab=VDD}
 C {sky130_fd_pr/res_high_po.sym} 20 -900 0 0 {name=RL1 W=0.35 L=37.0 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -930 0 0 {name=l261 lab=LT}
-C {devices/lab_pin.sym} 20 -870 0 0 {name=l262 lab=VL}
+C {devices/lab_pin.sym} 20 -870 0 0 {name=l262 lab=VR}
 C {devices/lab_pin.sym} 0 -900 0 0 {name=l263 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 180 -900 0 0 {name=RL2 W=0.35 L=2.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 180 -930 0 0 {name=l264 lab=VL}
-C {devices/lab_pin.sym} 180 -870 0 0 {name=l265 lab=VSS}
-C {devices/lab_pin.sym} 160 -900 0 0 {name=l266 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 120 -900 0 0 {name=MLR L=0.5 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 140 -930 0 0 {name=l264 lab=VR}
+C {devices/lab_pin.sym} 140 -870 0 0 {name=l265 lab=VT}
+C {devices/lab_pin.sym} 100 -900 0 0 {name=l266 lab=VR}
+C {devices/lab_pin.sym} 140 -900 0 0 {name=l267 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 220 -900 0 0 {name=RL2 W=0.35 L=3.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 220 -930 0 0 {name=l268 lab=VT}
+C {devices/lab_pin.sym} 220 -870 0 0 {name=l269 lab=VSS}
+C {devices/lab_pin.sym} 200 -900 0 0 {name=l270 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 320 -900 0 0 {name=RL3 W=0.35 L=37.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 320 -930 0 0 {name=l271 lab=LT}
+C {devices/lab_pin.sym} 320 -870 0 0 {name=l272 lab=Z}
+C {devices/lab_pin.sym} 300 -900 0 0 {name=l273 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -900 0 0 {name=MLF L=0.5 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 -930 0 0 {name=l274 lab=Z}
+C {devices/lab_pin.sym} 440 -870 0 0 {name=l275 lab=VL}
+C {devices/lab_pin.sym} 400 -900 0 0 {name=l276 lab=VR}
+C {devices/lab_pin.sym} 440 -900 0 0 {name=l277 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 520 -900 0 0 {name=MLK L=0.15 W=20.0 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 -930 0 0 {name=l278 lab=VL}
+C {devices/lab_pin.sym} 540 -870 0 0 {name=l279 lab=VSS}
+C {devices/lab_pin.sym} 500 -900 0 0 {name=l280 lab=Z}
+C {devices/lab_pin.sym} 540 -900 0 0 {name=l281 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -900 0 0 {name=MLD L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 -930 0 0 {name=l282 lab=VL}
+C {devices/lab_pin.sym} 640 -870 0 0 {name=l283 lab=VSS}
+C {devices/lab_pin.sym} 600 -900 0 0 {name=l284 lab=ENB}
+C {devices/lab_pin.sym} 640 -900 0 0 {name=l285 lab=VSS}
 T {CM tap: 40.0 um of res_high_po from each side, about 72 kohm across the tank.
 CM draws no DC current in any state, so power-down needs no enable here.} -300 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -300 -100 0 0 {name=RCP W=0.35 L=40.0 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -300 -130 0 0 {name=l267 lab=TP}
-C {devices/lab_pin.sym} -300 -70 0 0 {name=l268 lab=CM}
-C {devices/lab_pin.sym} -320 -100 0 0 {name=l269 lab=VSS}
+C {devices/lab_pin.sym} -300 -130 0 0 {name=l286 lab=TP}
+C {devices/lab_pin.sym} -300 -70 0 0 {name=l287 lab=CM}
+C {devices/lab_pin.sym} -320 -100 0 0 {name=l288 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} -140 -100 0 0 {name=RCN W=0.35 L=40.0 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -140 -130 0 0 {name=l270 lab=TN}
-C {devices/lab_pin.sym} -140 -70 0 0 {name=l271 lab=CM}
-C {devices/lab_pin.sym} -160 -100 0 0 {name=l272 lab=VSS}
-T {Unit cell: 12.6 um MIM on each side of a 80.0 um nfet_01v8 switch (about 11 ohm on at tt); bias resistors 20.0 um of res_high_po.} -300 -20 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -140 -130 0 0 {name=l289 lab=TN}
+C {devices/lab_pin.sym} -140 -70 0 0 {name=l290 lab=CM}
+C {devices/lab_pin.sym} -160 -100 0 0 {name=l291 lab=VSS}
+T {Unit cell: 12.6 um MIM on each side of a 80.0 um nfet_01v8 switch (about 11 ohm on at tt); bias resistors 20.0 um of res_high_po.
+MLA and MLB take A and B to VL as G rises. Through the bias resistors alone a switch
+would sit half on for several ns at ss, -40 C, and the tank would lose most of its swing.} -300 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 60 0 0 {name=CA0 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -300 30 0 0 {name=l273 lab=TP}
-C {devices/lab_pin.sym} -300 90 0 0 {name=l274 lab=A0}
+C {devices/lab_pin.sym} -300 30 0 0 {name=l292 lab=TP}
+C {devices/lab_pin.sym} -300 90 0 0 {name=l293 lab=A0}
 C {sky130_fd_pr/nfet_01v8.sym} -240 160 0 0 {name=MS0 L=0.15 W=80.0 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -220 130 0 0 {name=l275 lab=A0}
-C {devices/lab_pin.sym} -220 190 0 0 {name=l276 lab=B0}
-C {devices/lab_pin.sym} -260 160 0 0 {name=l277 lab=G0}
-C {devices/lab_pin.sym} -220 160 0 0 {name=l278 lab=VSS}
+C {devices/lab_pin.sym} -220 130 0 0 {name=l294 lab=A0}
+C {devices/lab_pin.sym} -220 190 0 0 {name=l295 lab=B0}
+C {devices/lab_pin.sym} -260 160 0 0 {name=l296 lab=G0}
+C {devices/lab_pin.sym} -220 160 0 0 {name=l297 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 260 0 0 {name=CB0 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -300 230 0 0 {name=l279 lab=TN}
-C {devices/lab_pin.sym} -300 290 0 0 {name=l280 lab=B0}
+C {devices/lab_pin.sym} -300 230 0 0 {name=l298 lab=TN}
+C {devices/lab_pin.sym} -300 290 0 0 {name=l299 lab=B0}
 C {sky130_fd_pr/res_high_po.sym} -140 100 0 0 {name=RA0 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -140 70 0 0 {name=l281 lab=A0}
-C {devices/lab_pin.sym} -140 130 0 0 {name=l282 lab=GB0}
-C {devices/lab_pin.sym} -160 100 0 0 {name=l283 lab=VSS}
+C {devices/lab_pin.sym} -140 70 0 0 {name=l300 lab=A0}
+C {devices/lab_pin.sym} -140 130 0 0 {name=l301 lab=GB0}
+C {devices/lab_pin.sym} -160 100 0 0 {name=l302 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} -140 220 0 0 {name=RB0 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -140 190 0 0 {name=l284 lab=B0}
-C {devices/lab_pin.sym} -140 250 0 0 {name=l285 lab=GB0}
-C {devices/lab_pin.sym} -160 220 0 0 {name=l286 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -40 60 0 0 {name=CA1 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -40 30 0 0 {name=l287 lab=TP}
-C {devices/lab_pin.sym} -40 90 0 0 {name=l288 lab=A1}
-C {sky130_fd_pr/nfet_01v8.sym} 20 160 0 0 {name=MS1 L=0.15 W=80.0 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 40 130 0 0 {name=l289 lab=A1}
-C {devices/lab_pin.sym} 40 190 0 0 {name=l290 lab=B1}
-C {devices/lab_pin.sym} 0 160 0 0 {name=l291 lab=G1}
-C {devices/lab_pin.sym} 40 160 0 0 {name=l292 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -40 260 0 0 {name=CB1 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -40 230 0 0 {name=l293 lab=TN}
-C {devices/lab_pin.sym} -40 290 0 0 {name=l294 lab=B1}
-C {sky130_fd_pr/res_high_po.sym} 120 100 0 0 {name=RA1 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 120 70 0 0 {name=l295 lab=A1}
-C {devices/lab_pin.sym} 120 130 0 0 {name=l296 lab=GB1}
-C {devices/lab_pin.sym} 100 100 0 0 {name=l297 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 120 220 0 0 {name=RB1 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 120 190 0 0 {name=l298 lab=B1}
-C {devices/lab_pin.sym} 120 250 0 0 {name=l299 lab=GB1}
-C {devices/lab_pin.sym} 100 220 0 0 {name=l300 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 60 0 0 {name=CA2 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l301 lab=TP}
-C {devices/lab_pin.sym} 220 90 0 0 {name=l302 lab=A2}
-C {sky130_fd_pr/nfet_01v8.sym} 280 160 0 0 {name=MS2 L=0.15 W=80.0 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 300 130 0 0 {name=l303 lab=A2}
-C {devices/lab_pin.sym} 300 190 0 0 {name=l304 lab=B2}
-C {devices/lab_pin.sym} 260 160 0 0 {name=l305 lab=G2}
-C {devices/lab_pin.sym} 300 160 0 0 {name=l306 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 260 0 0 {name=CB2 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 220 230 0 0 {name=l307 lab=TN}
-C {devices/lab_pin.sym} 220 290 0 0 {name=l308 lab=B2}
-C {sky130_fd_pr/res_high_po.sym} 380 100 0 0 {name=RA2 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 380 70 0 0 {name=l309 lab=A2}
-C {devices/lab_pin.sym} 380 130 0 0 {name=l310 lab=GB2}
-C {devices/lab_pin.sym} 360 100 0 0 {name=l311 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 380 220 0 0 {name=RB2 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 380 190 0 0 {name=l312 lab=B2}
-C {devices/lab_pin.sym} 380 250 0 0 {name=l313 lab=GB2}
-C {devices/lab_pin.sym} 360 220 0 0 {name=l314 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 60 0 0 {name=CA3 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 480 30 0 0 {name=l315 lab=TP}
-C {devices/lab_pin.sym} 480 90 0 0 {name=l316 lab=A3}
-C {sky130_fd_pr/nfet_01v8.sym} 540 160 0 0 {name=MS3 L=0.15 W=80.0 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 560 130 0 0 {name=l317 lab=A3}
-C {devices/lab_pin.sym} 560 190 0 0 {name=l318 lab=B3}
-C {devices/lab_pin.sym} 520 160 0 0 {name=l319 lab=G3}
-C {devices/lab_pin.sym} 560 160 0 0 {name=l320 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 260 0 0 {name=CB3 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 480 230 0 0 {name=l321 lab=TN}
-C {devices/lab_pin.sym} 480 290 0 0 {name=l322 lab=B3}
-C {sky130_fd_pr/res_high_po.sym} 640 100 0 0 {name=RA3 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 640 70 0 0 {name=l323 lab=A3}
-C {devices/lab_pin.sym} 640 130 0 0 {name=l324 lab=GB3}
-C {devices/lab_pin.sym} 620 100 0 0 {name=l325 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 640 220 0 0 {name=RB3 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 640 190 0 0 {name=l326 lab=B3}
-C {devices/lab_pin.sym} 640 250 0 0 {name=l327 lab=GB3}
-C {devices/lab_pin.sym} 620 220 0 0 {name=l328 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 60 0 0 {name=CA4 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 740 30 0 0 {name=l329 lab=TP}
-C {devices/lab_pin.sym} 740 90 0 0 {name=l330 lab=A4}
-C {sky130_fd_pr/nfet_01v8.sym} 800 160 0 0 {name=MS4 L=0.15 W=80.0 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 130 0 0 {name=l331 lab=A4}
-C {devices/lab_pin.sym} 820 190 0 0 {name=l332 lab=B4}
-C {devices/lab_pin.sym} 780 160 0 0 {name=l333 lab=G4}
-C {devices/lab_pin.sym} 820 160 0 0 {name=l334 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 260 0 0 {name=CB4 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 740 230 0 0 {name=l335 lab=TN}
-C {devices/lab_pin.sym} 740 290 0 0 {name=l336 lab=B4}
-C {sky130_fd_pr/res_high_po.sym} 900 100 0 0 {name=RA4 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 70 0 0 {name=l337 lab=A4}
-C {devices/lab_pin.sym} 900 130 0 0 {name=l338 lab=GB4}
-C {devices/lab_pin.sym} 880 100 0 0 {name=l339 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 900 220 0 0 {name=RB4 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 190 0 0 {name=l340 lab=B4}
-C {devices/lab_pin.sym} 900 250 0 0 {name=l341 lab=GB4}
-C {devices/lab_pin.sym} 880 220 0 0 {name=l342 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 60 0 0 {name=CA5 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 30 0 0 {name=l343 lab=TP}
-C {devices/lab_pin.sym} 1000 90 0 0 {name=l344 lab=A5}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 160 0 0 {name=MS5 L=0.15 W=80.0 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 130 0 0 {name=l345 lab=A5}
-C {devices/lab_pin.sym} 1080 190 0 0 {name=l346 lab=B5}
-C {devices/lab_pin.sym} 1040 160 0 0 {name=l347 lab=G5}
-C {devices/lab_pin.sym} 1080 160 0 0 {name=l348 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 260 0 0 {name=CB5 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 230 0 0 {name=l349 lab=TN}
-C {devices/lab_pin.sym} 1000 290 0 0 {name=l350 lab=B5}
-C {sky130_fd_pr/res_high_po.sym} 1160 100 0 0 {name=RA5 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1160 70 0 0 {name=l351 lab=A5}
-C {devices/lab_pin.sym} 1160 130 0 0 {name=l352 lab=GB5}
-C {devices/lab_pin.sym} 1140 100 0 0 {name=l353 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1160 220 0 0 {name=RB5 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1160 190 0 0 {name=l354 lab=B5}
-C {devices/lab_pin.sym} 1160 250 0 0 {name=l355 lab=GB5}
-C {devices/lab_pin.sym} 1140 220 0 0 {name=l356 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 60 0 0 {name=CA6 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 30 0 0 {name=l357 lab=TP}
-C {devices/lab_pin.sym} 1260 90 0 0 {name=l358 lab=A6}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 160 0 0 {name=MS6 L=0.15 W=80.0 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1340 130 0 0 {name=l359 lab=A6}
-C {devices/lab_pin.sym} 1340 190 0 0 {name=l360 lab=B6}
-C {devices/lab_pin.sym} 1300 160 0 0 {name=l361 lab=G6}
-C {devices/lab_pin.sym} 1340 160 0 0 {name=l362 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 260 0 0 {name=CB6 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 230 0 0 {name=l363 lab=TN}
-C {devices/lab_pin.sym} 1260 290 0 0 {name=l364 lab=B6}
-C {sky130_fd_pr/res_high_po.sym} 1420 100 0 0 {name=RA6 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1420 70 0 0 {name=l365 lab=A6}
-C {devices/lab_pin.sym} 1420 130 0 0 {name=l366 lab=GB6}
-C {devices/lab_pin.sym} 1400 100 0 0 {name=l367 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1420 220 0 0 {name=RB6 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1420 190 0 0 {name=l368 lab=B6}
-C {devices/lab_pin.sym} 1420 250 0 0 {name=l369 lab=GB6}
-C {devices/lab_pin.sym} 1400 220 0 0 {name=l370 lab=VSS}
+C {devices/lab_pin.sym} -140 190 0 0 {name=l303 lab=B0}
+C {devices/lab_pin.sym} -140 250 0 0 {name=l304 lab=GB0}
+C {devices/lab_pin.sym} -160 220 0 0 {name=l305 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -60 100 0 0 {name=MLA0 L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -40 70 0 0 {name=l306 lab=A0}
+C {devices/lab_pin.sym} -40 130 0 0 {name=l307 lab=VL}
+C {devices/lab_pin.sym} -80 100 0 0 {name=l308 lab=G0}
+C {devices/lab_pin.sym} -40 100 0 0 {name=l309 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -60 220 0 0 {name=MLB0 L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -40 190 0 0 {name=l310 lab=B0}
+C {devices/lab_pin.sym} -40 250 0 0 {name=l311 lab=VL}
+C {devices/lab_pin.sym} -80 220 0 0 {name=l312 lab=G0}
+C {devices/lab_pin.sym} -40 220 0 0 {name=l313 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 60 0 0 {name=CA1 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l314 lab=TP}
+C {devices/lab_pin.sym} 0 90 0 0 {name=l315 lab=A1}
+C {sky130_fd_pr/nfet_01v8.sym} 60 160 0 0 {name=MS1 L=0.15 W=80.0 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 130 0 0 {name=l316 lab=A1}
+C {devices/lab_pin.sym} 80 190 0 0 {name=l317 lab=B1}
+C {devices/lab_pin.sym} 40 160 0 0 {name=l318 lab=G1}
+C {devices/lab_pin.sym} 80 160 0 0 {name=l319 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=CB1 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 230 0 0 {name=l320 lab=TN}
+C {devices/lab_pin.sym} 0 290 0 0 {name=l321 lab=B1}
+C {sky130_fd_pr/res_high_po.sym} 160 100 0 0 {name=RA1 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 160 70 0 0 {name=l322 lab=A1}
+C {devices/lab_pin.sym} 160 130 0 0 {name=l323 lab=GB1}
+C {devices/lab_pin.sym} 140 100 0 0 {name=l324 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 160 220 0 0 {name=RB1 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 160 190 0 0 {name=l325 lab=B1}
+C {devices/lab_pin.sym} 160 250 0 0 {name=l326 lab=GB1}
+C {devices/lab_pin.sym} 140 220 0 0 {name=l327 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 240 100 0 0 {name=MLA1 L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 260 70 0 0 {name=l328 lab=A1}
+C {devices/lab_pin.sym} 260 130 0 0 {name=l329 lab=VL}
+C {devices/lab_pin.sym} 220 100 0 0 {name=l330 lab=G1}
+C {devices/lab_pin.sym} 260 100 0 0 {name=l331 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 240 220 0 0 {name=MLB1 L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 260 190 0 0 {name=l332 lab=B1}
+C {devices/lab_pin.sym} 260 250 0 0 {name=l333 lab=VL}
+C {devices/lab_pin.sym} 220 220 0 0 {name=l334 lab=G1}
+C {devices/lab_pin.sym} 260 220 0 0 {name=l335 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 60 0 0 {name=CA2 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 30 0 0 {name=l336 lab=TP}
+C {devices/lab_pin.sym} 300 90 0 0 {name=l337 lab=A2}
+C {sky130_fd_pr/nfet_01v8.sym} 360 160 0 0 {name=MS2 L=0.15 W=80.0 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 130 0 0 {name=l338 lab=A2}
+C {devices/lab_pin.sym} 380 190 0 0 {name=l339 lab=B2}
+C {devices/lab_pin.sym} 340 160 0 0 {name=l340 lab=G2}
+C {devices/lab_pin.sym} 380 160 0 0 {name=l341 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 260 0 0 {name=CB2 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 230 0 0 {name=l342 lab=TN}
+C {devices/lab_pin.sym} 300 290 0 0 {name=l343 lab=B2}
+C {sky130_fd_pr/res_high_po.sym} 460 100 0 0 {name=RA2 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 460 70 0 0 {name=l344 lab=A2}
+C {devices/lab_pin.sym} 460 130 0 0 {name=l345 lab=GB2}
+C {devices/lab_pin.sym} 440 100 0 0 {name=l346 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 460 220 0 0 {name=RB2 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 460 190 0 0 {name=l347 lab=B2}
+C {devices/lab_pin.sym} 460 250 0 0 {name=l348 lab=GB2}
+C {devices/lab_pin.sym} 440 220 0 0 {name=l349 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 540 100 0 0 {name=MLA2 L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 560 70 0 0 {name=l350 lab=A2}
+C {devices/lab_pin.sym} 560 130 0 0 {name=l351 lab=VL}
+C {devices/lab_pin.sym} 520 100 0 0 {name=l352 lab=G2}
+C {devices/lab_pin.sym} 560 100 0 0 {name=l353 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 540 220 0 0 {name=MLB2 L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 560 190 0 0 {name=l354 lab=B2}
+C {devices/lab_pin.sym} 560 250 0 0 {name=l355 lab=VL}
+C {devices/lab_pin.sym} 520 220 0 0 {name=l356 lab=G2}
+C {devices/lab_pin.sym} 560 220 0 0 {name=l357 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 60 0 0 {name=CA3 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 30 0 0 {name=l358 lab=TP}
+C {devices/lab_pin.sym} 600 90 0 0 {name=l359 lab=A3}
+C {sky130_fd_pr/nfet_01v8.sym} 660 160 0 0 {name=MS3 L=0.15 W=80.0 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 130 0 0 {name=l360 lab=A3}
+C {devices/lab_pin.sym} 680 190 0 0 {name=l361 lab=B3}
+C {devices/lab_pin.sym} 640 160 0 0 {name=l362 lab=G3}
+C {devices/lab_pin.sym} 680 160 0 0 {name=l363 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 260 0 0 {name=CB3 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 230 0 0 {name=l364 lab=TN}
+C {devices/lab_pin.sym} 600 290 0 0 {name=l365 lab=B3}
+C {sky130_fd_pr/res_high_po.sym} 760 100 0 0 {name=RA3 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 760 70 0 0 {name=l366 lab=A3}
+C {devices/lab_pin.sym} 760 130 0 0 {name=l367 lab=GB3}
+C {devices/lab_pin.sym} 740 100 0 0 {name=l368 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 760 220 0 0 {name=RB3 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 760 190 0 0 {name=l369 lab=B3}
+C {devices/lab_pin.sym} 760 250 0 0 {name=l370 lab=GB3}
+C {devices/lab_pin.sym} 740 220 0 0 {name=l371 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 840 100 0 0 {name=MLA3 L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 70 0 0 {name=l372 lab=A3}
+C {devices/lab_pin.sym} 860 130 0 0 {name=l373 lab=VL}
+C {devices/lab_pin.sym} 820 100 0 0 {name=l374 lab=G3}
+C {devices/lab_pin.sym} 860 100 0 0 {name=l375 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 840 220 0 0 {name=MLB3 L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 190 0 0 {name=l376 lab=B3}
+C {devices/lab_pin.sym} 860 250 0 0 {name=l377 lab=VL}
+C {devices/lab_pin.sym} 820 220 0 0 {name=l378 lab=G3}
+C {devices/lab_pin.sym} 860 220 0 0 {name=l379 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 60 0 0 {name=CA4 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 30 0 0 {name=l380 lab=TP}
+C {devices/lab_pin.sym} 900 90 0 0 {name=l381 lab=A4}
+C {sky130_fd_pr/nfet_01v8.sym} 960 160 0 0 {name=MS4 L=0.15 W=80.0 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 130 0 0 {name=l382 lab=A4}
+C {devices/lab_pin.sym} 980 190 0 0 {name=l383 lab=B4}
+C {devices/lab_pin.sym} 940 160 0 0 {name=l384 lab=G4}
+C {devices/lab_pin.sym} 980 160 0 0 {name=l385 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 260 0 0 {name=CB4 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 230 0 0 {name=l386 lab=TN}
+C {devices/lab_pin.sym} 900 290 0 0 {name=l387 lab=B4}
+C {sky130_fd_pr/res_high_po.sym} 1060 100 0 0 {name=RA4 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1060 70 0 0 {name=l388 lab=A4}
+C {devices/lab_pin.sym} 1060 130 0 0 {name=l389 lab=GB4}
+C {devices/lab_pin.sym} 1040 100 0 0 {name=l390 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1060 220 0 0 {name=RB4 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1060 190 0 0 {name=l391 lab=B4}
+C {devices/lab_pin.sym} 1060 250 0 0 {name=l392 lab=GB4}
+C {devices/lab_pin.sym} 1040 220 0 0 {name=l393 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 100 0 0 {name=MLA4 L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 70 0 0 {name=l394 lab=A4}
+C {devices/lab_pin.sym} 1160 130 0 0 {name=l395 lab=VL}
+C {devices/lab_pin.sym} 1120 100 0 0 {name=l396 lab=G4}
+C {devices/lab_pin.sym} 1160 100 0 0 {name=l397 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 220 0 0 {name=MLB4 L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 190 0 0 {name=l398 lab=B4}
+C {devices/lab_pin.sym} 1160 250 0 0 {name=l399 lab=VL}
+C {devices/lab_pin.sym} 1120 220 0 0 {name=l400 lab=G4}
+C {devices/lab_pin.sym} 1160 220 0 0 {name=l401 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 60 0 0 {name=CA5 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l402 lab=TP}
+C {devices/lab_pin.sym} 1200 90 0 0 {name=l403 lab=A5}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 160 0 0 {name=MS5 L=0.15 W=80.0 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 130 0 0 {name=l404 lab=A5}
+C {devices/lab_pin.sym} 1280 190 0 0 {name=l405 lab=B5}
+C {devices/lab_pin.sym} 1240 160 0 0 {name=l406 lab=G5}
+C {devices/lab_pin.sym} 1280 160 0 0 {name=l407 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 260 0 0 {name=CB5 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 230 0 0 {name=l408 lab=TN}
+C {devices/lab_pin.sym} 1200 290 0 0 {name=l409 lab=B5}
+C {sky130_fd_pr/res_high_po.sym} 1360 100 0 0 {name=RA5 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1360 70 0 0 {name=l410 lab=A5}
+C {devices/lab_pin.sym} 1360 130 0 0 {name=l411 lab=GB5}
+C {devices/lab_pin.sym} 1340 100 0 0 {name=l412 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1360 220 0 0 {name=RB5 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1360 190 0 0 {name=l413 lab=B5}
+C {devices/lab_pin.sym} 1360 250 0 0 {name=l414 lab=GB5}
+C {devices/lab_pin.sym} 1340 220 0 0 {name=l415 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 100 0 0 {name=MLA5 L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 70 0 0 {name=l416 lab=A5}
+C {devices/lab_pin.sym} 1460 130 0 0 {name=l417 lab=VL}
+C {devices/lab_pin.sym} 1420 100 0 0 {name=l418 lab=G5}
+C {devices/lab_pin.sym} 1460 100 0 0 {name=l419 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 220 0 0 {name=MLB5 L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 190 0 0 {name=l420 lab=B5}
+C {devices/lab_pin.sym} 1460 250 0 0 {name=l421 lab=VL}
+C {devices/lab_pin.sym} 1420 220 0 0 {name=l422 lab=G5}
+C {devices/lab_pin.sym} 1460 220 0 0 {name=l423 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 60 0 0 {name=CA6 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 30 0 0 {name=l424 lab=TP}
+C {devices/lab_pin.sym} 1500 90 0 0 {name=l425 lab=A6}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=MS6 L=0.15 W=80.0 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 130 0 0 {name=l426 lab=A6}
+C {devices/lab_pin.sym} 1580 190 0 0 {name=l427 lab=B6}
+C {devices/lab_pin.sym} 1540 160 0 0 {name=l428 lab=G6}
+C {devices/lab_pin.sym} 1580 160 0 0 {name=l429 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 260 0 0 {name=CB6 model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 230 0 0 {name=l430 lab=TN}
+C {devices/lab_pin.sym} 1500 290 0 0 {name=l431 lab=B6}
+C {sky130_fd_pr/res_high_po.sym} 1660 100 0 0 {name=RA6 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1660 70 0 0 {name=l432 lab=A6}
+C {devices/lab_pin.sym} 1660 130 0 0 {name=l433 lab=GB6}
+C {devices/lab_pin.sym} 1640 100 0 0 {name=l434 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1660 220 0 0 {name=RB6 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1660 190 0 0 {name=l435 lab=B6}
+C {devices/lab_pin.sym} 1660 250 0 0 {name=l436 lab=GB6}
+C {devices/lab_pin.sym} 1640 220 0 0 {name=l437 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 100 0 0 {name=MLA6 L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1760 70 0 0 {name=l438 lab=A6}
+C {devices/lab_pin.sym} 1760 130 0 0 {name=l439 lab=VL}
+C {devices/lab_pin.sym} 1720 100 0 0 {name=l440 lab=G6}
+C {devices/lab_pin.sym} 1760 100 0 0 {name=l441 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 220 0 0 {name=MLB6 L=0.15 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1760 190 0 0 {name=l442 lab=B6}
+C {devices/lab_pin.sym} 1760 250 0 0 {name=l443 lab=VL}
+C {devices/lab_pin.sym} 1720 220 0 0 {name=l444 lab=G6}
+C {devices/lab_pin.sym} 1760 220 0 0 {name=l445 lab=VSS}
 T {Fixed MIM across the tank, two 12.9 um squares in antiparallel so that each side
 carries one bottom plate: puts 2.40 GHz near code 3.3 at tt with the core and bank drawn.} -300 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 500 0 0 {name=CFIXP model=cap_mim_m3_1 W=12.9 L=12.9 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -300 470 0 0 {name=l371 lab=TP}
-C {devices/lab_pin.sym} -300 530 0 0 {name=l372 lab=TN}
+C {devices/lab_pin.sym} -300 470 0 0 {name=l446 lab=TP}
+C {devices/lab_pin.sym} -300 530 0 0 {name=l447 lab=TN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -140 500 0 0 {name=CFIXN model=cap_mim_m3_1 W=12.9 L=12.9 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -140 470 0 0 {name=l373 lab=TN}
-C {devices/lab_pin.sym} -140 530 0 0 {name=l374 lab=TP}
+C {devices/lab_pin.sym} -140 470 0 0 {name=l448 lab=TN}
+C {devices/lab_pin.sym} -140 530 0 0 {name=l449 lab=TP}
