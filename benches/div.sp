@@ -29,9 +29,6 @@ xbufn vbuf 0 en tn clkn towlo_buf
 cclkp clkp 0 50f
 cclkn clkn 0 50f
 
-* Corner temperature, read by the band selection
-btemp corner_temp 0 v=temper
-
 * Divider and CLKDIV load
 xdiv vdiv 0 en nb clkp clkn div towlo_div16
 cdiv div 0 100f
@@ -41,65 +38,25 @@ cdiv div 0 100f
 .control
 set num_threads=1
 
-* Pick the tank's band and swing at this corner
-* Each band runs from 3 % below the tank's code-7 frequency to 3 % above its
-* code-0 frequency (tune bench, schematic), each edge at 0.85 and 1.15 times
-* the tank's own peak swing per side there. A high code's swing never meets
-* a low code's frequency, so those two are not paired.
-op
-let tcorner = v(corner_temp)
-if vsupply gt 1.9
-  set flow = 2.20e9
-  set fhigh = 2.76e9
-  set lowamps = ( 0.45 0.61 )
-  set highamps = ( 0.57 0.78 )
-else
-  if vsupply gt 1.7
-    set flow = 2.11e9
-    set fhigh = 2.69e9
-    set lowamps = ( 0.45 0.61 )
-    set highamps = ( 0.59 0.80 )
-  else
-    if tcorner gt 27
-      set flow = 2.01e9
-      set fhigh = 2.60e9
-      set lowamps = ( 0.32 0.43 )
-      set highamps = ( 0.50 0.67 )
-    else
-      set flow = 2.02e9
-      set fhigh = 2.63e9
-      set lowamps = ( 0.50 0.68 )
-      set highamps = ( 0.59 0.80 )
-    end
-  end
-end
+* Band edges and swings for every corner and crossing
+* The tank spans about 2.12 GHz (code 7, ss_hot) to 2.70 GHz (code 0,
+* ss_cold_rclow), so 1.8 and 3.0 GHz leave 15 % and 11 % beyond the ends.
+* Each edge is driven at its smallest per-side swing less a quarter (code 7
+* about 0.40 V and code 0 about 0.54 V, both at ss_hot) and at 0.9 V.
+set freqs = ( 1.8e9 1.8e9 3.0e9 3.0e9 )
+set levels = ( 0.30 0.90 0.40 0.90 )
+set commons = ( 0.8 1.1 0.8 1.1 )
 
-* Run each band edge at both swings
 set worst = 16
 set worstdev = -1
+set worstfreq = 0
+set worstlevel = 0
 set idivmax = 0
 set ibufmax = 0
 foreach case 1 2 3 4
-  if $case = 1
-    set freq = $flow
-    set level = $lowamps[1]
-    set common = 0.8
-  end
-  if $case = 2
-    set freq = $flow
-    set level = $lowamps[2]
-    set common = 1.1
-  end
-  if $case = 3
-    set freq = $fhigh
-    set level = $highamps[1]
-    set common = 0.8
-  end
-  if $case = 4
-    set freq = $fhigh
-    set level = $highamps[2]
-    set common = 1.1
-  end
+  set freq = $freqs[$case]
+  set level = $levels[$case]
+  set common = $commons[$case]
   alterparam fin = $freq
   alterparam amp = $level
   alterparam vcm = $common
@@ -107,28 +64,33 @@ foreach case 1 2 3 4
   save v(div) i(vdiv) i(vbuf)
   tran 5p 160n 0 5p
 
-  * Time four DIV periods after the buffers settle
+  * Time four DIV periods from 100 ns
+  * Timing starts late because the converter's input bias drifts for about
+  * 80 ns after EN under a full swing and moves the DIV edges by picoseconds.
   let half = vsupply/2
   let tfour = -1
-  meas tran tfour trig v(div) val=$&half rise=2 td=60n targ v(div) val=$&half rise=6 td=60n
+  meas tran tfour trig v(div) val=$&half rise=2 td=100n targ v(div) val=$&half rise=6 td=100n
   if tfour gt 0
     let ratio = $freq * tfour / 4
   else
-    echo "no four DIV periods after 60 ns at $freq Hz, $level V peak"
+    echo "div: no four DIV periods after 100 ns at $freq Hz, $level V peak"
     let ratio = 0
   end
   let deviation = abs(ratio - 16)
-  echo "case $freq Hz, $level V peak, $common V common mode: ratio $&ratio"
+  echo "div: $freq Hz, $level V peak, $common V common mode, ratio $&ratio"
   if deviation gt $worstdev
     set worstdev = "$&deviation"
     set worst = "$&ratio"
+    set worstfreq = $freq
+    set worstlevel = $level
   end
 
   * Average supply currents over the same window
-  meas tran idiv avg i(vdiv) from=60n to=160n
-  meas tran ibuf avg i(vbuf) from=60n to=160n
+  meas tran idiv avg i(vdiv) from=100n to=160n
+  meas tran ibuf avg i(vbuf) from=100n to=160n
   let idiv_ma = -idiv*1e3
   let ibuf_ma = -ibuf*1e3/2
+  echo "div: divider $&idiv_ma mA, each tank buffer $&ibuf_ma mA"
   if idiv_ma gt $idivmax
     set idivmax = "$&idiv_ma"
   end
@@ -137,7 +99,12 @@ foreach case 1 2 3 4
   end
   destroy all
 end
+
+* Report the worst case and the largest currents
+let worst_ghz = $worstfreq / 1e9
 echo "div_ratio = $worst"
+echo "div_worst_ghz = $&worst_ghz"
+echo "div_worst_amp_v = $worstlevel"
 echo "idd_div_ma = $idivmax"
 echo "idd_buf_ma = $ibufmax"
 .endc

@@ -124,8 +124,19 @@ run and by reading the netlists; their failing cases are simulation results.
        was 0. The div bench took its frequency range from a table keyed on
        the supply and temperature, so it never tried that band.
      - serious
-     - V1_FIX
-     - V1_COVER
+     - The tank buffer's output inverter had its trip point below the rest
+       level of its input stage, so the clocks rested at 0.56 V at ss_cold
+       and starved the latches' clocked tail. Its NMOS is now a third of
+       the PMOS (2.7 um against 8 um, low Vt), and the clocks rest near
+       mid-rail. The latch's hold tail carries 0.15 mA, and the converter's
+       feedback resistor is about 200 kohm for 60 degrees of loop margin.
+       The div bench drives one range at every corner, 1.8 and 3.0 GHz at
+       0.30 and 0.40 V per side, beyond the tank's 2.12 to 2.70 GHz and a
+       quarter below its smallest swings.
+     - Row divide_by_16 at every corner and, through ``make crossings``, at
+       the five crossings (16.0000 at each); silent_no_divclk and
+       silent_no_divclk_mismatch; top_ratio and main_corners (the top bench
+       at ss_cold_rclow gives PASS = 1 and ratio 16 in the crossing run).
    * - V2
      - At ss_cold, code 7, the small-signal loop gain was about 1.1 and
        KICK fired with the tail at 15 % of its settled current (wake

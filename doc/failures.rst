@@ -155,6 +155,29 @@ Divider failed at the slow corners
    self-biased stage alone swung only 0.23 to 1.14 V from a 0.45 V tank at
    ss_cold, so an output inverter now restores the rails.
 
+Divider stopped at ss, -40 C with passives low
+   The tank ran at 2.509 GHz with 3.05 V pp, but CLKDIV never toggled
+   (top bench). The tank buffer's first stage has the EN switch in series
+   with its NMOS, the output stage had none at the same 1:2 ratio, so the
+   output's trip point sat below the first stage's rest level and the clocks
+   rested at 0.56 V. The latches' clocked tail was starved, and at 3.0 GHz
+   with 0.4 V per side the clocks swung only 0.19 to 0.66 V. The output NMOS
+   is now a third of the PMOS, and the clocks rest at 0.94 V at ss_cold.
+   A three times wider output stage also worked but raised the power-down
+   current at ff_hot from 3.27 to 4.58 uA.
+
+Converter loop margin after the low-Vt gain stage
+   The low-Vt gain stage gains about 35 at ss, -40 C, and with a 31 kohm
+   feedback resistor the converter's loop crossed near 470 MHz with 33.9
+   degrees of margin at ss_cold (buf bench). About 200 kohm gives 60.1
+   degrees at the worst corner, ss_cold_rclow.
+
+Divider ratio read early
+   At ff_hot_rchigh the div bench read 15.989 when timed from 40 ns after EN
+   and 16.0000 from 100 ns. The converter's input bias drifts for about 80 ns
+   under a full swing and moves the divided edges by picoseconds, a phase
+   drift and not a miscount. The bench times its periods from 100 ns.
+
 Benches and measurements
 ------------------------
 

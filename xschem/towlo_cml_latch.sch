@@ -59,16 +59,18 @@ C {devices/lab_pin.sym} 820 300 0 0 {name=l7_G lab=CKN}
 C {devices/lab_pin.sym} 860 330 0 0 {name=l7_S lab=NS}
 C {devices/lab_pin.sym} 860 300 0 0 {name=l7_B lab=VSS}
 T {eight times M5, so the hold pair takes most of the tail at mid-rail clocks} 800 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 300 0 0 {name=M7 L=0.5 W=67.2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 300 0 0 {name=M7 L=0.5 W=58.8 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 270 0 0 {name=l8_D lab=NS}
 C {devices/lab_pin.sym} 1140 300 0 0 {name=l8_G lab=NB}
 C {devices/lab_pin.sym} 1180 330 0 0 {name=l8_S lab=VSS}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l8_B lab=VSS}
-T {16.8 um per 100 uA at L = 0.5 um, 0.4 mA clocked} 1120 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 300 0 0 {name=M8 L=0.5 W=16.8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {16.8 um per 100 uA at L = 0.5 um, 0.35 mA clocked} 1120 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 300 0 0 {name=M8 L=0.5 W=25.2 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 270 0 0 {name=l9_D lab=NH}
 C {devices/lab_pin.sym} 1460 300 0 0 {name=l9_G lab=NB}
 C {devices/lab_pin.sym} 1500 330 0 0 {name=l9_S lab=VSS}
 C {devices/lab_pin.sym} 1500 300 0 0 {name=l9_B lab=VSS}
-T {0.1 mA always in the hold pair, so the latch stays bistable when the clocks rest at mid-rail} 1440 350 0 0 0.2 0.2 {}
+T {0.15 mA always in the hold pair, so the latch stays bistable when the clocks rest at mid-rail.
+With 0.1 mA the pair rang near 100 MHz at ss, -40 C and res low: the clocks rest at 0.72 V there,
+the tail drops into triode and the hold swing was only 0.13 V differential.} 1440 350 0 0 0.2 0.2 {}
 T {Current-mode latch} -400 -120 0 0 0.25 0.25 {}
