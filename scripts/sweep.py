@@ -82,7 +82,7 @@ def parse_output(text, bench, corner, samples):
 def run_job(config, bench, corner, samples, out):
     command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out)]
     if samples:
-        command += ["--samples", str(samples)]
+        command += ["--samples", str(samples), "-j", "2"]
     print(f"sweep: {bench} at {corner}" + (f", {samples} samples" if samples else ""), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = result.stdout + result.stderr
