@@ -7,7 +7,7 @@ CELLS := towlo_core towlo_mirror towlo_bank towlo_buf towlo_conv towlo_cml_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/geometry.tcl,$(wildcard layout/*.tcl)))
 
 export TMPDIR := /tmp
 
@@ -42,7 +42,7 @@ build/coil/towlo_coil.spice: coil/towlo_coil.toml coil/coilgen.py coil/substrate
 # Drawn blocks from their Magic scripts, each run in build/layout
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 	@mkdir -p build/layout
 	@echo "layout: $<"
 	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1 || { tail -20 $*.log; echo "layout: magic failed on $<"; exit 1; }

@@ -1,23 +1,7 @@
 # Towlo switched MIM bank layout
 
-# Geometry helpers, all in um
-proc um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc setbox {x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    setbox $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-proc via {level x0 y0 x1 y1} {
-    setbox $x0 $y0 $x1 $y1
-    sky130::via${level}_draw
-}
+# Shared geometry helpers
+source [file join [file dirname [info script]] geometry.tcl]
 
 # Centred via of the smallest size at one level
 proc dot {level x y} {
@@ -35,11 +19,6 @@ proc stack {top x y} {
     if {$top > 3} {
         rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     }
-}
-
-proc place {cell x y} {
-    setbox $x $y $x $y
-    getcell $cell child 0 0
 }
 
 # Ports are numbered in the schematic's order
@@ -127,20 +106,6 @@ proc logic {kind x drain gate source {y ""}} {
     lappend pins [list $drain [expr {$x - 0.395}] $strip_y]
     lappend pins [list $gate $x $gate_y]
     lappend pins [list $source [expr {$x + 0.395}] $strip_y]
-}
-
-# Tap ring with met1 over its whole length
-proc ring {ctype dtype x0 y0 x1 y1} {
-    setbox $x0 $y0 $x1 $y1
-    sky130::guard_ring_draw $ctype $dtype
-    foreach {a0 b0 a1 b1} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1  $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
-        rect m1 [expr {$a0 - 0.2}] [expr {$b0 - 0.2}] [expr {$a1 + 0.2}] [expr {$b1 + 0.2}]
-        if {$a0 == $a1} {
-            rect mcon [expr {$a0 - 0.085}] [expr {$b0 + 0.4}] [expr {$a0 + 0.085}] [expr {$b1 - 0.4}]
-        } else {
-            rect mcon [expr {$a0 + 0.4}] [expr {$b0 - 0.085}] [expr {$a1 - 0.4}] [expr {$b0 + 0.085}]
-        }
-    }
 }
 
 # One row of P devices in an n-well ring to VDD, one of N devices in a p+ ring

@@ -1,28 +1,7 @@
 # Towlo negative-gm core layout
 
-# Geometry helpers, all in um
-proc um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc setbox {x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    setbox $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-proc via {level x0 y0 x1 y1} {
-    setbox $x0 $y0 $x1 $y1
-    sky130::via${level}_draw
-}
-
-proc place {cell x y} {
-    setbox $x $y $x $y
-    getcell $cell child 0 0
-}
+# Shared geometry helpers
+source [file join [file dirname [info script]] geometry.tcl]
 
 proc pin {name layer x0 y0 x1 y1} {
     setbox $x0 $y0 $x1 $y1

@@ -1,24 +1,7 @@
 # Towlo tail mirror layout
 
-# Geometry helpers, all in um
-proc um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc setbox {x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    setbox [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
-        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
-    paint $layer
-}
-
-proc via {level x0 y0 x1 y1} {
-    setbox $x0 $y0 $x1 $y1
-    sky130::via${level}_draw
-}
+# Shared geometry helpers
+source [file join [file dirname [info script]] geometry.tcl]
 
 # Drop one via1 on a vertical strip, its metal stretched along it
 proc stud1 {x y} {
@@ -39,11 +22,6 @@ proc stud2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
     rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
-}
-
-proc place {cell x y} {
-    setbox $x $y $x $y
-    getcell $cell child 0 0
 }
 
 proc pin {name layer x0 y0 x1 y1} {
@@ -161,19 +139,6 @@ set switch_track(TAIL) {0.7 3.3}
 set switch_track(SWG) {-0.25 0.25}
 set switch_track(DT) {-3.3 -0.7}
 
-proc ring {x0 y0 x1 y1 contact diffusion} {
-    setbox $x0 $y0 $x1 $y1
-    sky130::guard_ring_draw $contact $diffusion
-    foreach {a0 b0 a1 b1} [list $x0 $y0 $x1 $y0 $x0 $y1 $x1 $y1 $x0 $y0 $x0 $y1 $x1 $y0 $x1 $y1] {
-        rect m1 [expr {$a0 - 0.2}] [expr {$b0 - 0.2}] [expr {$a1 + 0.2}] [expr {$b1 + 0.2}]
-        if {$a0 == $a1} {
-            rect mcon [expr {$a0 - 0.085}] [expr {$b0 + 0.4}] [expr {$a0 + 0.085}] [expr {$b1 - 0.4}]
-        } else {
-            rect mcon [expr {$a0 + 0.4}] [expr {$b0 - 0.085}] [expr {$a1 - 0.4}] [expr {$b0 + 0.085}]
-        }
-    }
-}
-
 # Strap a cell's gate contacts on met1, above and below its centre
 # Each strap grows outward from the pads, away from the diffusion strips.
 proc strap {x y half pad} {
@@ -253,7 +218,7 @@ foreach name {DT_top DT_bottom} {
 lassign $track(IBIAS) t0 t1
 rect m2 [expr {-$tail_x}] $t0 [expr {$ring_x + 1.4}] $t1
 
-ring -$ring_x -$ring_y $ring_x $ring_y psc psd
+ring psc psd -$ring_x -$ring_y $ring_x $ring_y
 
 # Tail switch row above
 # The generator puts the gate contacts alternately on top and bottom at
@@ -278,7 +243,7 @@ foreach name {TAIL SWG DT} {
         DT {rect m2 [expr {-$tail_x - 3.25}] $y0 [expr {$tail_x + 3.25}] $y1}
     }
 }
-ring -$ring_x [expr {$switch_y - $switch_ring_y}] $ring_x [expr {$switch_y + $switch_ring_y}] psc psd
+ring psc psd -$ring_x [expr {$switch_y - $switch_ring_y}] $ring_x [expr {$switch_y + $switch_ring_y}]
 
 # Carry DT up to the switch on met3
 # Four columns of 1 um share the 3.4 mA, placed between the gate links

@@ -5,8 +5,8 @@ processor. It is powered down between bursts, wakes within 100 ns of its
 enable edge, and has a test mode in which a production tester reads the
 oscillator's frequency at a digital pin and its amplitude at two DC pins.
 
-A 2 nH coil resonates with a 3-bit switched MIM bank and the core's own
-capacitance. A cross-coupled NMOS and PMOS pair, fed by a gated NMOS tail
+A 2 nH coil resonates with a switched MIM bank of seven equal units, set by
+a 3-bit code through a thermometer decoder, and the core's own capacitance. A cross-coupled NMOS and PMOS pair, fed by a gated NMOS tail
 mirror, cancels the tank's loss. Two self-biased buffers square the tank
 voltage into the differential clock, which also drives a divide-by-16. A
 replica-referenced peak detector and a self-test counter give the tester its
@@ -73,6 +73,31 @@ which xschem and signoff load. With the older `libs.tech/ngspice` library it
 stops on the undefined parameter `sw_sky130_fd_pr__res_generic_m5_rs`. The
 coil's model and its figures are described in doc/coil.rst.
 
+## Layout
+
+The core, the tail mirror and the bank are drawn in Magic, one Tcl script
+each in layout/, with the kit's device generators and their own wiring.
+`make layout` writes them to build/layout. Each has a configuration of its
+own in signoff/ that checks DRC in KLayout and Magic, LVS and extraction,
+and holds one or two rows on that block alone. Every bench of the macro
+simulates their extracted netlists (capacitance only). The routes between
+blocks are not drawn and stay as estimated loads in spice/towlo_front.spice.
+
+| Block | Drawn as | Size | Own rows (extracted, worst corner) |
+|---|---|---|---|
+| towlo_core | each cross-coupled pair in a 2 x 2 common centroid with dummies and guard rings, TP and TN as mirror-image met4 and met5 trunks | 38.3 x 48.0 um | negative conductance at 2.4 GHz with a 3.4 mA tail, CORE_GNEG |
+| towlo_mirror | tail and diode on one centroid with dummies, drain switch, enable chain and KICK delay | 93.0 x 31.6 um | tail over IBIAS 33.87 (33 to 35, ss_cold); tail current at KICK 90.3 % of settled (at least 85 %, ff_hot) |
+| towlo_bank | seven identical unit columns with TP and TN sides alike, the fixed MIM in two halves, decoder row, VL follower | 229.5 x 60.6 um | Q at code 7 and 2.4 GHz 42.7 (at least 30, ss_hot); smallest step 117.3 fF (at least 90 fF, ff_hot); largest step over smallest 1.006 (at most 1.1) |
+
+![Core](doc/img/towlo_core.png)
+![Tail mirror](doc/img/towlo_mirror.png)
+![Bank](doc/img/towlo_bank.png)
+
+Magic adds each MIM's met3-met4 overlap beside the device (15.7 fF beside a
+12.6 um unit of 327 fF), which the silicon will not show, so the extracted
+band is expected to run about 1.7 % below the silicon's. The fixed MIM is
+set on the extracted netlists.
+
 ## Commands
 
 `make` builds everything from source (the leaf netlists from their xschem
@@ -84,13 +109,20 @@ swing, the divided clock, the detector pins and PASS.
 pytest, `signoff run` on each configuration in signoff/, and the list of open
 items.
 
+`make crossings` runs each block's shortest bench at the five crossing
+corners, and `make mismatch` runs the detector and the wake under mismatch
+at their worst corners. Both take longer than CI and write their tables to
+doc/sweeps, which doc/crossings.rst includes.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the build
 machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failing item stands in signoff/pending. It
-also needs ngspice (with XSPICE and d_cosim), xschem, Icarus Verilog and the
-SKY130 PDK under `PDK_ROOT`, and Python 3.11 with pytest.
+also needs ngspice (with XSPICE and d_cosim), xschem, Magic, Icarus Verilog
+and the SKY130 PDK under `PDK_ROOT`, and Python 3.11 with pytest. The
+pictures of the layouts are rendered by `layout/render.py` with KLayout's
+Python module.
 
 ## Layout of the sources
 
@@ -103,4 +135,6 @@ SKY130 PDK under `PDK_ROOT`, and Python 3.11 with pytest.
 | benches/ | ngspice decks and their post-processor |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | pytest tests, the Icarus bench and planted faults |
-| doc/ | design review, design failures |
+| layout/ | Magic Tcl scripts of the drawn blocks and the picture renderer |
+| scripts/ | the crossing and mismatch sweeps |
+| doc/ | design review, design failures, the coil, crossings and mismatch |
