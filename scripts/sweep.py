@@ -79,17 +79,25 @@ def parse_output(text, bench, corner, samples):
     return figures, rows
 
 
-def run_job(config, bench, corner, samples, out):
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out)]
-    if samples:
-        command += ["--samples", str(samples), "-j", "2"]
-    print(f"sweep: {bench} at {corner}" + (f", {samples} samples" if samples else ""), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (out.parent / f"{out.name}.log").write_text(text)
+def run_job(config, bench, corner, samples, out, reuse=False):
+    log = out.parent / f"{out.name}.log"
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out),
+               "--samples", str(samples), "-j", "2" if samples else "1"]
+    if reuse and log.exists():
+        print(f"sweep: {bench} at {corner} read from {log.relative_to(ROOT)}", flush=True)
+        text = log.read_text()
+    else:
+        print(f"sweep: {bench} at {corner}" + (f", {samples} samples" if samples else ""), flush=True)
+        log.with_suffix(".failed").unlink(missing_ok=True)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        text, code = result.stdout + result.stderr, result.returncode
+        log.write_text(text)
+        if code:
+            log.with_suffix(".failed").write_text(f"exit {code}\n")
     try:
         figures, rows = parse_output(text, bench, corner, samples)
-        error = None if result.returncode == 0 else f"exit {result.returncode}"
+        failed = log.with_suffix(".failed")
+        error = failed.read_text().strip() if failed.exists() else None
     except SweepError as problem:
         figures, rows = {}, []
         last = [line for line in text.splitlines() if line.strip()][-1:] or ["no output"]
@@ -119,6 +127,8 @@ def main(argv=None):
     parser.add_argument("sweep", choices=sorted(SWEEPS))
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default="build/sweep")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the logs of runs that a stopped sweep finished")
     arguments = parser.parse_args(argv)
     sweep = SWEEPS[arguments.sweep]
     specs = load_config(sweep["config"])
@@ -127,7 +137,8 @@ def main(argv=None):
 
     # Run every job, a folder each
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        futures = [(job, pool.submit(run_job, sweep["config"], *job, out / f"{job[0]}_{job[1]}"))
+        futures = [(job, pool.submit(run_job, sweep["config"], *job, out / f"{job[0]}_{job[1]}",
+                                         arguments.reuse))
                    for job in sweep["jobs"]]
         results = [(job, future.result()) for job, future in futures]
 
