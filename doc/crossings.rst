@@ -19,12 +19,27 @@ ff_cold_rchigh     ff       1.98 V  -40 C  high
 ff_lowv_hot        ff       1.62 V  85 C   low
 =================  =======  ======  =====  ======================
 
+Both sweeps ran from the build of commit f0a332e. The later commits named
+in their tables changed no schematic, bench or layout geometry (only the
+sweep script, documents and the layout scripts' shared helpers, whose GDS
+was compared by XOR and is identical).
+
 These corners are defined in ``signoff/crossings/towlo_crossings.toml``,
 which includes the macro's configuration, so every row is judged there as
 it is in CI. The core is simulated from its extracted layout wherever the
 macro's configuration names a layout.
 
 .. include:: sweeps/crossings.rst
+
+Every row holds at every crossing, with the core, mirror and bank simulated
+from their extracted layouts. The closest margins are the largest voltage
+across a device that the tank reaches, 1.966 V against 1.98 V at
+ff_cold_rchigh, where the buffers' rail-to-rail output stage carries the
+1.98 V supply itself, and the start-up loop gain of 2.84 at ff_hot_rchigh.
+At ss_cold_rclow, where the divider once stopped (review case V1), the top
+bench runs the tank at 2.5005 GHz with code 3, divides by 16 and passes.
+Rows that the specification sets at one named corner (main_tt, swing_ss)
+are judged at every crossing in this run, and hold there as well.
 
 Mismatch
 --------
@@ -36,6 +51,11 @@ ss_cold, the slowest-starting corner. The start relies on the circuit's own
 asymmetry (KICK's small capacitor to TP), so every sample must start.
 
 .. include:: sweeps/mismatch.rst
+
+The detector's error stays between -2.8 and +1.7 % over 20 samples at
+ff_hot (mean -1.47 %, sigma 1.28 %, so mean +- 3 sigma is -5.3 to +2.4 %), well
+inside its 10 %. Every one of the 10 wake samples at ss_cold starts, and the
+slowest reaches 90 % of its amplitude 7.96 ns after EN.
 
 Mode changes
 ------------
