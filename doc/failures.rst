@@ -2,11 +2,12 @@ Design failures
 ===============
 
 Each entry is a run that failed while the design was built, with its cause
-and the fix that the design now carries. Every figure here comes from a
-schematic run: the bench named in the entry under ``signoff sim`` at the
-corner named, or, where no bench is named, a short ngspice deck of the same
-block netlists at that corner (run once while sizing and not kept). None
-comes from an extracted layout or from the model.
+and the fix that the design now carries. Every figure here comes from the
+bench named in the entry under ``signoff sim`` at the corner named, or, where
+no bench is named, a short ngspice deck of the same block netlists at that
+corner (run once while sizing and not kept). Entries about the drawn core,
+mirror and bank, and runs that say "extracted", come from their extracted
+layouts; every other figure comes from schematics. None comes from the model.
 
 Core and bias
 -------------

@@ -36,34 +36,47 @@ readings.
 ## Results
 
 Every figure below comes from `signoff run signoff/towlo.toml`, run by
-`make test` in a clean clone of commit ce69804 (2026-12-25), on the schematic netlists (junction areas set, estimated wire loads, the generated
-coil), at the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold
-(1.62 V, -40 C) and ff_hot (1.98 V, 85 C). No block is drawn or extracted
-yet, and the Verilog-A model is not built yet, so no figure comes from either;
-the tuning and swing rows, which the specification judges on the extracted
-core, are so far met on the schematic only.
+`.ci/run` (`make test`) in a clean clone of commit 1eef5a3 with an empty
+HOME, on 2026-12-25, at the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C),
+ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C). In every bench the core,
+the tail mirror and the bank are simulated from their extracted layouts
+(capacitance only); the buffers, detector and divider cells are schematics
+with junction areas, the routes between blocks are estimated loads, and the
+coil is the generated model. The sign-off prints "met on the schematic"
+because some cells of each bench are still schematics. The Verilog-A model
+is not built yet, so no figure comes from it.
 
-| Row | Limit | Result | Worst at |
-|---|---|---|---|
-| Some code within 2 % of 2.40 GHz | at most 2 % | 1.28 % | ss_hot |
-| Differential swing, least over the codes | at least 0.8 V pp | 1.52 V pp | ss_hot, code 7 |
-| Wake-up to 90 % of final amplitude | at most 100 ns | 85.0 ns | ss_cold, code 7 |
-| Supply power, running | at most 14 mW | 10.0 mW | tt |
-| Power-down supply current | at most 5 uA | 1.66 uA | ff_hot |
-| Detector error, codes 0, 3 and 7 | within 10 % | -5.5 % | ff_hot, code 0 |
-| Detector error under mismatch, mean +- 3 sigma of 20 | within 10 % | -8.0 % to +7.1 % | tt |
-| Whole circuit passes its self-test, tt | PASS = 1 | 1 (2.398 GHz, ratio 16) | tt |
-| Whole circuit passes its self-test, every corner | PASS = 1 | 1 | every corner |
-| Buffer loop phase margin | at least 45 deg | 57.9 deg | ss_hot |
-| Buffer bias start-up | at most 50 ns | 26.9 ns | ss_cold |
-| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -112 dBc/Hz | -121.1 dBc/Hz | ff_hot |
-| Frequency falls at every code step | 0 steps | 0 | every corner |
-| Divider ratio over the tank's band | 16 | 16 | every corner |
-| Divided-clock edges with a silent tank | 0 | 0 | every corner, and 20 mismatch samples |
+| Row | Limit | Result | Worst at | Netlists |
+|---|---|---|---|---|
+| Some code within 2 % of 2.40 GHz | at most 2 % | 1.287 % | ss_cold | core, mirror, bank extracted |
+| Differential swing, least over the codes | at least 0.8 V pp | 1.62 V pp | ss_hot | core, mirror, bank extracted |
+| Wake-up to 90 % of final amplitude | at most 100 ns | 9.75 ns | ss_hot | core, mirror, bank extracted |
+| Supply power, running | at most 14 mW | 10.48 mW | tt | core, mirror, bank extracted |
+| Power-down supply current | at most 5 uA | 3.27 uA | ff_hot | core, mirror, bank extracted |
+| Detector error, codes 0, 3 and 7 | within 10 % | -1.83 % | ff_hot | core, mirror, bank extracted |
+| Detector error under mismatch, mean +- 3 sigma of 20 | within 10 % | -5.23 % to +5.52 % | tt | core, mirror, bank extracted |
+| Whole circuit passes its self-test, tt | PASS = 1 | 1 | tt | core, mirror, bank extracted |
+| Whole circuit passes its self-test, every corner | PASS = 1 | 1 | every corner | core, mirror, bank extracted |
+| Buffer loop phase margin | at least 45 deg | 68.6 deg | ss_cold | schematic buffers |
+| Buffer bias start-up | at most 50 ns | 31.6 ns | ff_hot | schematic buffers |
+| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -112 dBc/Hz | -120.3 dBc/Hz | ff_hot | core, mirror, bank extracted |
+| Frequency falls at every code step | 0 steps | 0 | every corner | core, mirror, bank extracted |
+| Divider ratio over 1.8 to 3.0 GHz | 16 | 16 | every corner | schematic divider and buffers |
+| Divide ratio in the whole circuit | 15.9 to 16.1 | 16.000 | every corner | core, mirror, bank extracted |
+| Start-up loop gain at code 7 | at least 2 | 2.72 | ss_hot | core, mirror, bank extracted |
+| Second wake after EN low for 20 ns | at most 100 ns | 7.00 ns | ss_cold | core, mirror, bank extracted |
+| Frequency move the wrong way at a code step | at most 1 % | 0.64 % | ss_cold, code 0 to 7 | core, mirror, bank extracted |
+| Tank cycles lost or gained by the divider in mode changes | 0 | 0 | tt and ss_cold | core, mirror, bank extracted |
+| PASS low when EN and TM restart the window | 0 | 0 | tt and ss_cold | core, mirror, bank extracted |
+| Largest voltage across a device on the tank | at most 1.98 V | 1.924 V | ff_hot | core, mirror, bank extracted |
+| Divided-clock edges with a silent tank | 0 | 0 | every corner, and 20 mismatch samples | schematic divider and buffers |
 
-The model's frequency agreement, the logic bench around the model and the
-logic's flow are not built yet and stand open in signoff/pending, with the
-layouts of the core, mirror and bank and the other parts listed there.
+The drawn blocks' own rows, from their configurations in the same run, are
+in the table under Layout. The crossing corners, the mismatch runs at the
+worst corners and the mode changes are described in doc/crossings.rst. The
+model's frequency agreement, the logic bench around the model and the
+logic's flow are not built yet and stand open in signoff/pending with the
+other parts listed there.
 
 The coil model gives 2.015 nH and a Q of 10.1 at 2.4 GHz (differential, tt,
 27 C) on a substrate of 14.8 ohm-cm, and a Q of 8.1 at res high and 85 C
@@ -75,7 +88,8 @@ coil's model and its figures are described in doc/coil.rst.
 
 ## Layout
 
-The core, the tail mirror and the bank are drawn in Magic, one Tcl script
+Figures in this section come from the drawn blocks' own configurations in
+the CI run named under Results. The core, the tail mirror and the bank are drawn in Magic, one Tcl script
 each in layout/, with the kit's device generators and their own wiring.
 `make layout` writes them to build/layout. Each has a configuration of its
 own in signoff/ that checks DRC in KLayout and Magic, LVS and extraction,
@@ -85,7 +99,7 @@ blocks are not drawn and stay as estimated loads in spice/towlo_front.spice.
 
 | Block | Drawn as | Size | Own rows (extracted, worst corner) |
 |---|---|---|---|
-| towlo_core | each cross-coupled pair in a 2 x 2 common centroid with dummies and guard rings, TP and TN as mirror-image met4 and met5 trunks | 38.3 x 48.0 um | negative conductance at 2.4 GHz with a 3.4 mA tail, CORE_GNEG |
+| towlo_core | each cross-coupled pair in a 2 x 2 common centroid with dummies and guard rings, TP and TN as mirror-image met4 and met5 trunks | 38.3 x 48.0 um | negative conductance at 2.4 GHz with a 3.4 mA tail 15.55 mS (at least 12.9 mS, ss_hot) |
 | towlo_mirror | tail and diode on one centroid with dummies, drain switch, enable chain and KICK delay | 93.0 x 31.6 um | tail over IBIAS 33.87 (33 to 35, ss_cold); tail current at KICK 90.3 % of settled (at least 85 %, ff_hot) |
 | towlo_bank | seven identical unit columns with TP and TN sides alike, the fixed MIM in two halves, decoder row, VL follower | 229.5 x 60.6 um | Q at code 7 and 2.4 GHz 42.7 (at least 30, ss_hot); smallest step 117.3 fF (at least 90 fF, ff_hot); largest step over smallest 1.006 (at most 1.1) |
 
