@@ -202,9 +202,8 @@ def divider_lost_cycles(tank_edges, divider_edges, start, end, ratio=16):
         if latency is not None and abs(delay - latency) > 0.75 * period:
             lost += max(1, round(abs(delay - latency) / period))
         latency = delay
-    periods = [second - first for first, second in zip(edges, edges[1:])]
-    typical = sorted(periods)[len(periods) // 2]
-    if end - edges[-1] > 2 * typical:
+    periods = sorted(later - earlier for earlier, later in zip(edges, edges[1:]))
+    if end - edges[-1] > 2 * periods[len(periods) // 2]:
         lost += 1
     return lost
 
