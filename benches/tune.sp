@@ -29,16 +29,17 @@ rdetp vdetp 0 1meg
 cdetn vdetn 0 10p
 rdetn vdetn 0 1meg
 
+* Measure 20 cycles from 45 ns, 35 ns after the slowest wake-up
 .control
 foreach step 0 1 2 3 4 5 6 7
   alterparam code = $step
   reset
   save tp tn
-  tran 5p 110n 0 5p
+  tran 5p 60n 0 5p
   let vdiff = v(tp) - v(tn)
-  meas tran swing pp vdiff from=95n to=110n
-  meas tran first when vdiff=0 rise=1 td=95n
-  meas tran last when vdiff=0 rise=21 td=95n
+  meas tran swing pp vdiff from=45n to=60n
+  meas tran first when vdiff=0 rise=1 td=45n
+  meas tran last when vdiff=0 rise=21 td=45n
   let freq = 20 / (last - first)
   echo "tune_point code=$step freq_hz=$&freq swing_vpp=$&swing"
   destroy all

@@ -33,11 +33,11 @@ rdetn vdetn 0 1meg
 foreach step 0 7
   alterparam code = $step
   reset
-  save tp tn en nb kick vdd v.xfront.vtailsense#branch
+  save tp tn en nb kick vdd v.xfront.xactive.vtailsense#branch
   tran 2p 200n 0 2p
   let half = v(vdd)[0] / 2
   let vdiff = v(tp) - v(tn)
-  let itail = v.xfront.vtailsense#branch
+  let itail = v.xfront.xactive.vtailsense#branch
   meas tran ten when v(en)=$&half rise=1
   meas tran tkick when v(kick)=$&half rise=1
   meas tran nbkick find v(nb) at=tkick

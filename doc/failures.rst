@@ -222,6 +222,33 @@ Divider slips read from the delay's drift
    of a period. The fourth, at the step from code 0 to 7, was real (see the
    bank's turn-on below).
 
+Model
+-----
+
+Model frequency 1.17 % high at ss_cold (first attempt)
+   The first fit drove the active part (core, mirror, buffers, detector and
+   routes, without the tank) at 0.4 to 1.65 V peak and fitted its
+   capacitance with one polynomial through all six points. The model then
+   ran 0.84 % above the transistors at code 0 at tt and 1.17 % at ss_cold
+   (model bench), falling towards 0 % at code 7. The active capacitance dips
+   near 0.6 V and rises steeply above, so the polynomial missed the swing
+   range (1.0 to 1.3 V peak) by up to 15 fF. The drive amplitudes are now
+   0.4, 0.8, 1.0, 1.2, 1.4 and 1.6 V and the capacitance is fitted from
+   0.8 V up. Refitted on the same runs, the worst codes came to +0.40 % at
+   tt, +0.56 % at ss_cold and +0.49 % at ff_hot.
+
+A memoryless fit of the third harmonic (second attempt)
+   What is left rises with frequency at every corner. The whole front, coil
+   and bank included, driven by a sine at code 0 and tt reaches zero phase
+   at 2.646 GHz, while the transistors oscillate at 2.630 GHz. The rest is
+   the tank's harmonics: the active part's in-phase third-harmonic current
+   is about 1.5 times the tanh's at 1.15 V. A fit of a memoryless odd
+   current (v, v^3, v^5 and the tanh) to the fundamental and the third
+   harmonic together missed the fundamental by 1 mA at 1.15 V, so the
+   active part has memory that such a model cannot carry. The model keeps
+   the fundamental-only fit and stays a few tenths of a percent high at
+   code 0.
+
 Self-test logic
 ---------------
 

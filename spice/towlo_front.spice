@@ -6,14 +6,14 @@
 * yet: about 0.2 fF/um for the wide tank and bias routes, and 10 fF at each
 * clock output.
 
-.subckt towlo_front VDD VSS IBIAS EN CODE0 CODE1 CODE2 TP TN NB KICK CLKP CLKN VDETP VDETN
+* The active part is a subcircuit of its own, so that the model's fit can
+* drive it without the tank.
+.subckt towlo_active VDD VSS IBIAS EN TP TN NB KICK CLKP CLKN VDETP VDETN
 
-* bias, core and tank
+* bias and core
 xmirror VDD VSS IBIAS EN NB KICK TAILM towlo_mirror
 vtailsense TAIL TAILM dc 0
 xcore VDD VSS TP TN TAIL KICK towlo_core
-xbank VDD VSS EN TP TN CODE0 CODE1 CODE2 towlo_bank
-xcoil TP TN VSS towlo_coil
 
 * tank buffers and detector
 xbufp VDD VSS EN TP CLKP towlo_buf
@@ -30,4 +30,10 @@ cwclkp CLKP VSS 10f
 cwclkn CLKN VSS 10f
 cwdetp VDETP VSS 5f
 cwdetn VDETN VSS 5f
+.ends towlo_active
+
+.subckt towlo_front VDD VSS IBIAS EN CODE0 CODE1 CODE2 TP TN NB KICK CLKP CLKN VDETP VDETN
+xactive VDD VSS IBIAS EN TP TN NB KICK CLKP CLKN VDETP VDETN towlo_active
+xbank VDD VSS EN TP TN CODE0 CODE1 CODE2 towlo_bank
+xcoil TP TN VSS towlo_coil
 .ends towlo_front
