@@ -60,7 +60,8 @@ endmodule
 // The phase is integrated at the tank's frequency over 16, so that a long
 // self-test window steps at the divided clock, not at the tank's. The
 // amplitude is where the tanh's describing function, on 16 points, cancels
-// the tank's loss, and it sets the active capacitance.
+// the tank's loss, and it sets the active capacitance. The phase node has no
+// DC path, so a deck that uses this module skips the operating point (uic).
 module towlo_divclk(divclk, en, code0, code1, code2, vdd, vss);
     output divclk;
     input en, code0, code1, code2, vdd, vss;
