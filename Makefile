@@ -11,11 +11,11 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/geomet
 
 export TMPDIR := /tmp
 
-.PHONY: all build netlists coil rtl bank-check layout top test pytest signoff pending crossings mismatch clean
+.PHONY: all build netlists coil model rtl bank-check layout top test pytest signoff pending crossings mismatch datasheet-plots long-windows clean
 
 all: build top
 
-build: bank-check netlists coil rtl layout
+build: bank-check netlists coil model rtl logic-netlist layout
 
 # Leaf cells from their schematics
 netlists: $(NETLISTS)
@@ -48,11 +48,26 @@ build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1 || { tail -20 $*.log; echo "layout: magic failed on $<"; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "layout: $< wrote no $@"; exit 1; }
 
+# Tank and core model for ngspice
+model: build/model/towlo_osc.osdi
+
+build/model/towlo_osc.osdi: model/towlo_osc.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # Self-test logic for co-simulation
 rtl: build/rtl/towlo_selftest.vvp
 
 build/rtl/towlo_selftest.vvp: rtl/towlo_selftest.sv rtl/towlo_selftest_probe.sv rtl/build_cosim.sh
 	sh rtl/build_cosim.sh
+
+# Routed self-test logic as kit cells, for the power-down bench
+.PHONY: logic-netlist
+logic-netlist: build/flow/towlo_logic_cells.spice
+
+build/flow/towlo_logic_cells.spice: rtl/towlo_selftest.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.py)
+	$(PYTHON) flow/run_flow.py --work build/flow
+	$(PYTHON) flow/cells_to_spice.py build/flow/towlo_selftest_cells.v -o $@
 
 # Whole circuit at the typical corner
 top: build
@@ -64,6 +79,15 @@ crossings: build
 
 mismatch: build
 	$(PYTHON) scripts/sweep.py mismatch --jobs 2
+
+# Datasheet curves from their own runs, outside CI (about 32 minutes on 3 cores)
+datasheet-plots: build
+	$(PYTHON) scripts/plots.py all --out build/plots --jobs 3
+	$(PYTHON_EXE) layout/render.py build/layout/towlo_core.gds doc/img/towlo_core.png
+
+# Long self-test windows through the model, outside CI (about 15 minutes)
+long-windows: model rtl
+	$(PYTHON) scripts/long_windows.py
 
 # What CI runs
 test: build pytest signoff pending

@@ -29,12 +29,13 @@ rdetp vdetp 0 1meg
 cdetn vdetn 0 10p
 rdetn vdetn 0 1meg
 
+* A 10 ps step moved no reading at tt by more than 0.02 % against 5 ps
 .control
 foreach step 0 3 7
   alterparam code = $step
   reset
   save tp tn vdetp vdetn
-  tran 5p 200n 0 5p
+  tran 10p 200n 0 10p
   let vdiff = v(tp) - v(tn)
   meas tran swing pp vdiff from=185n to=200n
   meas tran detp avg v(vdetp) from=185n to=200n

@@ -2,11 +2,12 @@ Towlo power-down bench: enable low, reference clock running
 
 .include spice/towlo_front.spice
 .include spice/towlo_div16.spice
-.include spice/towlo_logic.spice
+.include build/flow/towlo_logic_cells.spice
 .include spice/towlo.spice
 
-.model towlo_logic_vvp d_cosim simulation="ivlng" delay=1p
-+ sim_args=["$ROOT/build/rtl/towlo_selftest.vvp"]
+* Solve with KLU. The routed logic's 3,700 transistors make the default
+* sparse solver take 480 s here, and KLU gives the same current in 280 s.
+.option klu
 
 vdd vdd 0 {vdd}
 ibias 0 ibias 100u
