@@ -29,12 +29,13 @@ rdetp vdetp 0 1meg
 cdetn vdetn 0 10p
 rdetn vdetn 0 1meg
 
+* A 5 ps step moved the wake time at ss_hot by 0.003 ns against 2 ps
 .control
 foreach step 0 7
   alterparam code = $step
   reset
   save tp tn en nb kick vdd v.xfront.xactive.vtailsense#branch
-  tran 2p 200n 0 2p
+  tran 5p 200n 0 5p
   let half = v(vdd)[0] / 2
   let vdiff = v(tp) - v(tn)
   let itail = v.xfront.xactive.vtailsense#branch
