@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+from towlo_ngspice import BenchError, run_deck, spice_init  # noqa: E402
 from towlo_post import MeasurementError, parse_points, require  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "towlo_osc.osdi"
@@ -39,8 +40,6 @@ RTL = ROOT / "rtl" / "towlo_selftest.sv"
 CLOSING = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 
 
-class BenchError(Exception):
-    pass
 
 
 # Timing
@@ -242,28 +241,6 @@ def read_probe(log):
 
 
 # Runs
-
-def spice_init(folder):
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ngbehavior=hsa\nset norefvalue\n"
-        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-
-
-def run_deck(folder, name, text, tag="logic"):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    print(f"{tag}: running {name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}")
-    for line in log.splitlines():
-        lowered = line.strip().lower()
-        if lowered.startswith("error") or "simulation(s) aborted" in lowered:
-            raise BenchError(f"{name}: {line.strip()}")
-    return log
-
 
 def measure_frequencies(folder, vdd, codes, cycles, tag="logic"):
     log = run_deck(folder, "frequency", frequency_deck(vdd, codes, cycles), tag)

@@ -4,7 +4,6 @@
 import json
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np  # noqa: E402
 
 import towlo_fit as fit  # noqa: E402
+from towlo_ngspice import BenchError, run_deck, spice_init  # noqa: E402
 from towlo_post import MeasurementError, by_code, parse_points, require, worst_signed  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "towlo_osc.osdi"
@@ -30,26 +30,6 @@ CAPACITANCE_FROM = 0.75
 
 MODEL_KEYS = ("l_coil", "c_coil", "c_bank", "c_unit", "g_bank", "g_unit", "c_active",
               "c_active2", "c_active4", "g_active", "g_core", "i_lim")
-
-
-class BenchError(Exception):
-    pass
-
-
-def run_deck(folder, name, text, tag=None):
-    """Run one ngspice deck in the bench's folder; return its output."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    print(f"model: running {name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}")
-    for line in log.splitlines():
-        if line.lower().startswith("error") or "simulation(s) aborted" in line.lower():
-            raise BenchError(f"{name}: {line.strip()}")
-    return log
 
 
 def preamble(title, header, netlist=None):
@@ -70,7 +50,7 @@ wrdata coil.txt i(va) i(vb)
 .endc
 .end
 """
-    run_deck(folder, "coil", text)
+    run_deck(folder, "coil", text, "model")
     data = fit.read_table(folder / "coil.txt", 6)
     current_a = -(data[:, 1] + 1j * data[:, 2])
     current_b = -(data[:, 4] + 1j * data[:, 5])
@@ -105,7 +85,7 @@ def active_run(folder, header, netlist):
     # than 1 fF at tt, so it is left out of this run.
     lines += [".control", "tran 2p 8n 0 2p", "wrdata active.txt " + " ".join(columns),
               ".endc", ".end", ""]
-    run_deck(folder, "active", "\n".join(lines))
+    run_deck(folder, "active", "\n".join(lines), "model")
 
     data = fit.read_table(folder / "active.txt", 6 * len(AMPLITUDES))
     time = data[:, 0]
@@ -142,7 +122,7 @@ def bank_run(folder, header, netlist, common_mode):
         columns.append(f"i(vp{code})")
     lines += [".control", f"ac lin 3 {DRIVE_HZ - 0.2e9} {DRIVE_HZ + 0.2e9}", "wrdata bank.txt " + " ".join(columns),
               ".endc", ".end", ""]
-    run_deck(folder, "bank", "\n".join(lines))
+    run_deck(folder, "bank", "\n".join(lines), "model")
 
     data = fit.read_table(folder / "bank.txt", 3 * len(fit.CODES))
     row = int(np.argmin(np.abs(data[:, 0] - DRIVE_HZ)))
@@ -177,7 +157,7 @@ def model_run(folder, params, r_coils, supply):
             f'echo "model_point code={code} freq_hz=$&freq{code} swing_vpp=$&swing{code}"',
         ]
     lines += [".endc", ".end", ""]
-    log = run_deck(folder, "model_runs", "\n".join(lines))
+    log = run_deck(folder, "model_runs", "\n".join(lines), "model")
     return by_code(checked(parse_points(log, "model_point")), fit.CODES)
 
 
@@ -186,7 +166,7 @@ def transistor_run(folder, header, netlist):
     tune = (ROOT / "benches" / "tune.sp").read_text().splitlines()
     text = preamble("Towlo model bench: the transistors at every code", header, netlist) \
         + "\n".join(tune[1:]) + "\n"
-    log = run_deck(folder, "transistors", text)
+    log = run_deck(folder, "transistors", text, "model")
     return by_code(checked(parse_points(log, "tune_point")), fit.CODES)
 
 
@@ -199,12 +179,6 @@ def checked(points):
 
 
 # Bench
-
-def spice_init(folder):
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
-        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-
 
 def environment():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
