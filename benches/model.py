@@ -68,7 +68,7 @@ def active_run(folder, header, netlist):
             f"* differential drive of {amplitude} V peak, common mode left free",
             f"ibias{index} 0 ibias{index} 100u",
             f"xactive{index} vdd 0 ibias{index} en tp{index} tn{index} nb{index} kick{index} "
-            f"clkp{index} clkn{index} vdetp{index} vdetn{index} towlo_active",
+            f"clkp{index} clkn{index} vdetp{index} vdetn{index} tail{index} tail{index} towlo_active",
             f"vp{index} tp{index} cm{index} sin(0 {half} {DRIVE_HZ} 0 0 0)",
             f"vn{index} cm{index} tn{index} sin(0 {half} {DRIVE_HZ} 0 0 0)",
             f"cclkp{index} clkp{index} 0 50f",

@@ -40,7 +40,7 @@ set num_threads=1
 set devices = ( core.mp1 core.mp2 core.mn1 core.mn2 bufp.m1 bufp.m3 bufn.m1 bufn.m3 det.mf1 det.mf2 det.mr1 )
 set drains = ( tp tn tp tn xfront.xactive.xbufp.nn xfront.xactive.xbufp.a xfront.xactive.xbufn.nn xfront.xactive.xbufn.a xfront.xactive.xdet.vdh xfront.xactive.xdet.vdh xfront.xactive.xdet.vdh )
 set gates = ( tn tp tn tp xfront.xactive.xbufp.x xfront.xactive.xbufp.x xfront.xactive.xbufn.x xfront.xactive.xbufn.x tp tn xfront.xactive.xdet.cm )
-set sources = ( vdd vdd xfront.xactive.tail xfront.xactive.tail vss vdd vss vdd vdetp vdetp vdetn )
+set sources = ( vdd vdd xfront.tail xfront.tail vss vdd vss vdd vdetp vdetp vdetn )
 set bank_nets = ( xfront.xbank.cm xfront.xbank.vl )
 foreach unit 0 1 2 3 4 5 6
   set devices = ( $devices bank.ms$unit bank.mb{$unit}u bank.mb{$unit}n bank.mla$unit bank.mlb$unit )
@@ -60,7 +60,7 @@ set worst_code = none
 foreach step 0 1 7
   alterparam code = $step
   reset
-  save tp tn vdd vss vdetp vdetn xfront.xactive.tail $bank_nets
+  save tp tn vdd vss vdetp vdetn xfront.tail $bank_nets
   save xfront.xactive.xbufp.x xfront.xactive.xbufp.nn xfront.xactive.xbufp.a xfront.xactive.xbufn.x xfront.xactive.xbufn.nn xfront.xactive.xbufn.a
   save xfront.xactive.xdet.vdh xfront.xactive.xdet.cm
   tran 5p 115n 0 5p

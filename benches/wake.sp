@@ -17,7 +17,11 @@ rcode0 code0_drive code0 1k
 rcode1 code1_drive code1 1k
 rcode2 code2_drive code2 1k
 
-xfront vdd 0 ibias en code0 code1 code2 tp tn nb kick clkp clkn vdetp vdetn towlo_front
+* the front's blocks, with an ammeter between the mirror and the core
+xactive vdd 0 ibias en tp tn nb kick clkp clkn vdetp vdetn tailm tail towlo_active
+vtailsense tail tailm dc 0
+xbank vdd 0 en tp tn code0 code1 code2 towlo_bank
+xcoil tp tn 0 towlo_coil
 xdiv vdd 0 en nb clkp clkn clkdiv towlo_div16
 
 * pin loads
@@ -34,11 +38,11 @@ rdetn vdetn 0 1meg
 foreach step 0 7
   alterparam code = $step
   reset
-  save tp tn en nb kick vdd v.xfront.xactive.vtailsense#branch
+  save tp tn en nb kick vdd vtailsense#branch
   tran 5p 200n 0 5p
   let half = v(vdd)[0] / 2
   let vdiff = v(tp) - v(tn)
-  let itail = v.xfront.xactive.vtailsense#branch
+  let itail = vtailsense#branch
   meas tran ten when v(en)=$&half rise=1
   meas tran tkick when v(kick)=$&half rise=1
   meas tran nbkick find v(nb) at=tkick

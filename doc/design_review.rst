@@ -40,9 +40,8 @@ run and by reading the netlists; their failing cases are simulation results.
      - fatal
      - Both logic clocks are gated at their roots by sky130_fd_sc_hd__and2_1
        cells with EN and TM. No latch clock gate is used.
-     - pd at ff_hot with REFCLK at 100 MHz. The logic's own leakage joins
-       that bench once the flow gives a kit-cell netlist (pending item
-       pd_logic_netlist).
+     - pd at ff_hot with REFCLK at 100 MHz and the routed logic as the
+       kit's cell netlist from the stock flow, so its leakage is simulated.
    * - R3
      - In power-down the tank rests near VDD, so the detector's followers
        would feed the 1 MOhm pin loads (about 3 uA), and the pins would start
@@ -108,8 +107,11 @@ run and by reading the netlists; their failing cases are simulation results.
      - serious
      - The tune bench counts every step from code 0 to 7 at which the
        frequency does not fall.
-     - Project row tune_monotonic at every corner. The model's comparison at
-       all eight codes waits for the model (pending model_freq).
+     - Project row tune_monotonic at every corner, and model_freq, which
+       compares the model's binary-weighted bank with the transistors at all
+       eight codes. The planted fault bank_decoder_slip (unit 3 read from
+       CODE1) fails bank_step_min, and in one model bench run at tt it moved
+       model_freq to 2.58 %.
    * - C4
      - Detector accuracy was judged at code 3 only, while the error grows at
        code 7.

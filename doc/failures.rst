@@ -260,6 +260,14 @@ Monitors, timing and unknowns
    d_cosim output at 0, which read as PASS = 0; a probe output (known)
    now gates the figure.
 
+Setup slack at the cold slow corner
+   The first flow repaired timing on the ss_100C_1v60 view, where the
+   routed logic had 0.30 ns of setup slack with the 5 % derate. On the
+   ss_n40C_1v60 view, which is slower at 1.60 V, it had -0.003 ns (flow
+   bench). The flow now repairs on the cold view and holds 0.3 ns of setup
+   and 0.2 ns of hold margin, since its own repair sees no derate. The
+   worst slacks are 0.29 ns slow and 0.21 ns fast.
+
 Coil generator
 --------------
 

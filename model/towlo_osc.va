@@ -15,18 +15,18 @@ module towlo_osc(tp, tn, code0, code1, code2, vss);
     electrical coil;
 
     parameter real l_coil = 1.818e-09 from (0:inf);
-    parameter real r_coil = 2.445 from [0:inf);
+    parameter real r_coil = 2.443 from [0:inf);
     parameter real c_coil = 2.393e-13 from [0:inf);
     parameter real c_bank = 9.812e-13 from [0:inf);
     parameter real c_unit = 1.357e-13 from [0:inf);
     parameter real g_bank = 0.0001217 from [0:inf);
     parameter real g_unit = 4.452e-05 from [0:inf);
-    parameter real c_active = 5.825e-13 from [0:inf);
-    parameter real c_active2 = 3.327e-13;
-    parameter real c_active4 = 7.882e-14;
-    parameter real g_active = 0.005108;
-    parameter real g_core = 0.01683 from (0:inf);
-    parameter real i_lim = 0.008495 from (0:inf);
+    parameter real c_active = 4.933e-13 from [0:inf);
+    parameter real c_active2 = 7.946e-13;
+    parameter real c_active4 = -1.73e-13;
+    parameter real g_active = 0.005276;
+    parameter real g_core = 0.01699 from (0:inf);
+    parameter real i_lim = 0.008721 from (0:inf);
     parameter real v_logic = 0.9;
     parameter real v_soft = 0.02 from (0:inf);
 
@@ -69,18 +69,18 @@ module towlo_divclk(divclk, en, code0, code1, code2, vdd, vss);
     electrical phase;
 
     parameter real l_coil = 1.818e-09 from (0:inf);
-    parameter real r_coil = 2.445 from [0:inf);
+    parameter real r_coil = 2.443 from [0:inf);
     parameter real c_coil = 2.393e-13 from [0:inf);
     parameter real c_bank = 9.812e-13 from [0:inf);
     parameter real c_unit = 1.357e-13 from [0:inf);
     parameter real g_bank = 0.0001217 from [0:inf);
     parameter real g_unit = 4.452e-05 from [0:inf);
-    parameter real c_active = 5.825e-13 from [0:inf);
-    parameter real c_active2 = 3.327e-13;
-    parameter real c_active4 = 7.882e-14;
-    parameter real g_active = 0.005108;
-    parameter real g_core = 0.01683 from (0:inf);
-    parameter real i_lim = 0.008495 from (0:inf);
+    parameter real c_active = 4.933e-13 from [0:inf);
+    parameter real c_active2 = 7.946e-13;
+    parameter real c_active4 = -1.73e-13;
+    parameter real g_active = 0.005276;
+    parameter real g_core = 0.01699 from (0:inf);
+    parameter real i_lim = 0.008721 from (0:inf);
     parameter real v_logic = 0.9;
     parameter real v_soft = 0.02 from (0:inf);
     parameter real sharpness = 8 from (0:inf);

@@ -7,12 +7,13 @@
 * clock output.
 
 * The active part is a subcircuit of its own, so that the model's fit can
-* drive it without the tank.
-.subckt towlo_active VDD VSS IBIAS EN TP TN NB KICK CLKP CLKN VDETP VDETN
+* drive it without the tank. The mirror's output (TAILM) and the core's tail
+* (TAIL) are separate pins, joined in towlo_front, so that a bench can put an
+* ammeter between them.
+.subckt towlo_active VDD VSS IBIAS EN TP TN NB KICK CLKP CLKN VDETP VDETN TAILM TAIL
 
 * bias and core
 xmirror VDD VSS IBIAS EN NB KICK TAILM towlo_mirror
-vtailsense TAIL TAILM dc 0
 xcore VDD VSS TP TN TAIL KICK towlo_core
 
 * tank buffers and detector
@@ -33,7 +34,7 @@ cwdetn VDETN VSS 5f
 .ends towlo_active
 
 .subckt towlo_front VDD VSS IBIAS EN CODE0 CODE1 CODE2 TP TN NB KICK CLKP CLKN VDETP VDETN
-xactive VDD VSS IBIAS EN TP TN NB KICK CLKP CLKN VDETP VDETN towlo_active
+xactive VDD VSS IBIAS EN TP TN NB KICK CLKP CLKN VDETP VDETN TAIL TAIL towlo_active
 xbank VDD VSS EN TP TN CODE0 CODE1 CODE2 towlo_bank
 xcoil TP TN VSS towlo_coil
 .ends towlo_front

@@ -115,7 +115,9 @@ set on the extracted netlists.
 ## Commands
 
 `make` builds everything from source (the leaf netlists from their xschem
-schematics, the coil model, the self-test logic for co-simulation) and runs
+schematics, the coil model, the Verilog-A model with OpenVAF, the self-test
+logic for co-simulation and, through the stock OpenROAD flow, as a routed
+kit-cell netlist, and the drawn blocks' layouts) and runs
 the whole circuit at the typical corner. It prints the tank frequency and
 swing, the divided clock, the detector pins and PASS.
 
@@ -128,15 +130,25 @@ corners, and `make mismatch` runs the detector and the wake under mismatch
 at their worst corners. Both take longer than CI and write their tables to
 doc/sweeps, which doc/crossings.rst includes.
 
+`make datasheet-plots` runs the tune, wake and detector benches and the
+coil's ac deck and draws the datasheet's curves into doc/img (about 20
+minutes on 3 cores). `make long-windows` runs the 4096- and 65536-cycle
+self-test windows through the Verilog-A model and the logic (about 15
+minutes). Neither is part of CI.
+
+The datasheet, doc/datasheet.rst, is the user guide for integrating the
+macro.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the build
 machine. Its last line is the verdict, and only `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failing item stands in signoff/pending. It
-also needs ngspice (with XSPICE and d_cosim), xschem, Magic, Icarus Verilog
-and the SKY130 PDK under `PDK_ROOT`, and Python 3.11 with pytest. The
-pictures of the layouts are rendered by `layout/render.py` with KLayout's
-Python module.
+also needs ngspice (with XSPICE, d_cosim and OSDI), OpenVAF, xschem, Magic,
+Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME` (with Yosys and
+OpenROAD), the SKY130 PDK under `PDK_ROOT`, and Python 3.11 with pytest and
+matplotlib. The pictures of the layouts are rendered by `layout/render.py`
+with KLayout's Python module.
 
 ## Layout of the sources
 
@@ -150,5 +162,7 @@ Python module.
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | pytest tests, the Icarus bench and planted faults |
 | layout/ | Magic Tcl scripts of the drawn blocks and the picture renderer |
-| scripts/ | the crossing and mismatch sweeps |
-| doc/ | design review, design failures, the coil, crossings and mismatch |
+| model/ | the Verilog-A model of tank and core, and its fitting code |
+| flow/ | the self-test logic's stock OpenROAD flow, its constraints and the routed netlist's writer |
+| scripts/ | the crossing and mismatch sweeps, the datasheet's curves and the long windows |
+| doc/ | datasheet, design review, design failures, the coil, crossings and mismatch |
