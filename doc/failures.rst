@@ -268,6 +268,14 @@ Setup slack at the cold slow corner
    and 0.2 ns of hold margin, since its own repair sees no derate. The
    worst slacks are 0.29 ns slow and 0.21 ns fast.
 
+Planted limit-compare fault read as no value
+   In the first CI run with the logic bench, the planted fault
+   limit_compare made the bench print 9 failures, but the sign-off read the
+   run as giving no value and so did not count the fault as caught. The
+   Icarus reset test, which the bench runs, ends a failing run with a
+   FATAL line, and the bench echoed it. The bench now keeps the Icarus
+   output in its own log and prints only the counts.
+
 Coil generator
 --------------
 
