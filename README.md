@@ -36,29 +36,37 @@ readings.
 ## Results
 
 Every figure below comes from `signoff run signoff/towlo.toml`, run by
-`.ci/run` (`make test`) in a clean clone of commit 1eef5a3 with an empty
+`.ci/run` (`make test`) in a clean clone of commit ffb463e with an empty
 HOME, on 2026-12-25, at the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C),
-ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C). In every bench the core,
-the tail mirror and the bank are simulated from their extracted layouts
-(capacitance only); the buffers, detector and divider cells are schematics
-with junction areas, the routes between blocks are estimated loads, and the
-coil is the generated model. The sign-off prints "met on the schematic"
-because some cells of each bench are still schematics. The Verilog-A model
-is not built yet, so no figure comes from it.
+ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C). In every transistor bench
+the core, the tail mirror and the bank are simulated from their extracted
+layouts (capacitance only); the buffers, detector and divider cells are
+schematics with junction areas, the routes between blocks are estimated
+loads, and the coil is the generated model. The sign-off prints "met on the
+schematic" because some cells of each bench are still schematics. The
+model's row compares the fitted Verilog-A model with the transistors, and
+the logic and flow rows come from the self-test logic, with the model's
+divided clock and the stock OpenROAD flow respectively. The datasheet,
+doc/datasheet.rst, gives minimum, typical and maximum figures and the curves.
 
-| Row | Limit | Result | Worst at | Netlists |
+| Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| Some code within 2 % of 2.40 GHz | at most 2 % | 1.287 % | ss_cold | core, mirror, bank extracted |
-| Differential swing, least over the codes | at least 0.8 V pp | 1.62 V pp | ss_hot | core, mirror, bank extracted |
+| Some code within 2 % of 2.40 GHz | at most 2 % | 1.31 % | ss_cold | core, mirror, bank extracted |
+| Differential swing, least over the codes | at least 0.8 V pp | 1.64 V pp | ss_hot | core, mirror, bank extracted |
 | Wake-up to 90 % of final amplitude | at most 100 ns | 9.75 ns | ss_hot | core, mirror, bank extracted |
 | Supply power, running | at most 14 mW | 10.48 mW | tt | core, mirror, bank extracted |
-| Power-down supply current | at most 5 uA | 3.27 uA | ff_hot | core, mirror, bank extracted |
+| Power-down supply current | at most 5 uA | 3.32 uA | ff_hot | core, mirror, bank extracted, routed logic as kit cells |
 | Detector error, codes 0, 3 and 7 | within 10 % | -1.83 % | ff_hot | core, mirror, bank extracted |
-| Detector error under mismatch, mean +- 3 sigma of 20 | within 10 % | -5.23 % to +5.52 % | tt | core, mirror, bank extracted |
+| Detector error under mismatch, mean +- 3 sigma of 20 | within 10 % | 5.54 % | tt | core, mirror, bank extracted |
+| Model frequency against the transistors, worst of 8 codes | within 1 % | +0.58 % | ss_cold, code 0 | model, fitted at each corner from extracted block runs |
 | Whole circuit passes its self-test, tt | PASS = 1 | 1 | tt | core, mirror, bank extracted |
 | Whole circuit passes its self-test, every corner | PASS = 1 | 1 | every corner | core, mirror, bank extracted |
 | Buffer loop phase margin | at least 45 deg | 68.6 deg | ss_cold | schematic buffers |
 | Buffer bias start-up | at most 50 ns | 31.6 ns | ff_hot | schematic buffers |
+| Logic bench around the model, with the Icarus reset test | 0 failures | 0 | tt | model's divided clock, RTL with the kit's gate models |
+| Routed logic, routing and antenna violations | 0 | 0 | stock flow | routed sky130_fd_sc_hd netlist |
+| Routed logic, worst slack at the slow corner, 5 % derate | at least 0 ns | 0.29 ns | ss, 1.60 V, -40 C | routed sky130_fd_sc_hd netlist |
+| Routed logic, worst slack at the fast corner, 5 % derate | at least 0 ns | 0.21 ns | ff, 1.95 V, -40 C | routed sky130_fd_sc_hd netlist |
 | Phase noise at 1 MHz, Leeson estimate (stretch) | at most -112 dBc/Hz | -120.3 dBc/Hz | ff_hot | core, mirror, bank extracted |
 | Frequency falls at every code step | 0 steps | 0 | every corner | core, mirror, bank extracted |
 | Divider ratio over 1.8 to 3.0 GHz | 16 | 16 | every corner | schematic divider and buffers |
@@ -73,10 +81,21 @@ is not built yet, so no figure comes from it.
 
 The drawn blocks' own rows, from their configurations in the same run, are
 in the table under Layout. The crossing corners, the mismatch runs at the
-worst corners and the mode changes are described in doc/crossings.rst. The
-model's frequency agreement, the logic bench around the model and the
-logic's flow are not built yet and stand open in signoff/pending with the
-other parts listed there.
+worst corners and the mode changes are described in doc/crossings.rst.
+
+The planted faults are all caught in that run: the mirror's enable tied to
+VSS fails main_tt, the open divided clock fails top_ratio, the bank decoder
+slip (unit 3 read from CODE1) fails bank_step_min, the exclusive upper
+bound in the limit compare fails logic_bench, and the swapped centroid gate
+fails LVS on the core. The bank slip also moves the model's figure: one
+model bench run at tt on commit 18faa91 with the slip applied gave +2.58 %
+at code 3 (`signoff sim`, by hand).
+
+The power-down figure rests on the kit's SPICE models of the routed logic,
+which give it about 0.06 uA at ff_hot. The kit's Liberty view of the same
+netlist gives about 2.2 uA at ff_100C_1v95, which would put the macro near
+5.5 uA at 100 C. The two views of the kit disagree, and no silicon decides
+between them here.
 
 The coil model gives 2.015 nH and a Q of 10.1 at 2.4 GHz (differential, tt,
 27 C) on a substrate of 14.8 ohm-cm, and a Q of 8.1 at res high and 85 C
