@@ -40,8 +40,6 @@ RTL = ROOT / "rtl" / "towlo_selftest.sv"
 CLOSING = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 
 
-
-
 # Timing
 
 def result_ns(cycles):

@@ -143,6 +143,7 @@ def model_run(folder, params, r_coils, supply):
             f".model tank{code} towlo_osc {shared} r_coil={r_coils[code]:.6g}",
             f"ntank{code} tp{code} tn{code} {pins} 0 tank{code}",
             f"rcm{code} tn{code} 0 1k",
+            "* start the tank with a 100 ps current step, as KICK starts the transistors",
             f"ikick{code} tp{code} tn{code} pulse(0 1m 0 10p 10p 100p 1)",
             "",
         ]

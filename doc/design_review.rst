@@ -110,8 +110,9 @@ run and by reading the netlists; their failing cases are simulation results.
      - Project row tune_monotonic at every corner, and model_freq, which
        compares the model's binary-weighted bank with the transistors at all
        eight codes. The planted fault bank_decoder_slip (unit 3 read from
-       CODE1) fails bank_step_min, and in one model bench run at tt it moved
-       model_freq to 2.58 %.
+       CODE1) fails bank_step_min (CI run of ffb463e, extracted bank). Applied
+       by hand to commit 18faa91, it moved model_freq to 2.58 % at tt
+       (model bench, model against extracted transistors).
    * - C4
      - Detector accuracy was judged at code 3 only, while the error grows at
        code 7.

@@ -230,7 +230,8 @@ Model frequency 1.17 % high at ss_cold (first attempt)
    routes, without the tank) at 0.4 to 1.65 V peak and fitted its
    capacitance with one polynomial through all six points. The model then
    ran 0.84 % above the transistors at code 0 at tt and 1.17 % at ss_cold
-   (model bench), falling towards 0 % at code 7. The active capacitance dips
+   (model bench on the tree that became commit 18faa91, model against the
+   extracted core, mirror and bank), falling towards 0 % at code 7. The active capacitance dips
    near 0.6 V and rises steeply above, so the polynomial missed the swing
    range (1.0 to 1.3 V peak) by up to 15 fF. The drive amplitudes are now
    0.4, 0.8, 1.0, 1.2, 1.4 and 1.6 V and the capacitance is fitted from
@@ -240,7 +241,8 @@ Model frequency 1.17 % high at ss_cold (first attempt)
 A memoryless fit of the third harmonic (second attempt)
    What is left rises with frequency at every corner. The whole front, coil
    and bank included, driven by a sine at code 0 and tt reaches zero phase
-   at 2.646 GHz, while the transistors oscillate at 2.630 GHz. The rest is
+   at 2.646 GHz, while the transistors oscillate at 2.630 GHz (a short deck
+   of the extracted front, not kept). The rest is
    the tank's harmonics: the active part's in-phase third-harmonic current
    is about 1.5 times the tanh's at 1.15 V. A fit of a memoryless odd
    current (v, v^3, v^5 and the tanh) to the fundamental and the third
@@ -264,12 +266,13 @@ Setup slack at the cold slow corner
    The first flow repaired timing on the ss_100C_1v60 view, where the
    routed logic had 0.30 ns of setup slack with the 5 % derate. On the
    ss_n40C_1v60 view, which is slower at 1.60 V, it had -0.003 ns (flow
-   bench). The flow now repairs on the cold view and holds 0.3 ns of setup
+   bench, before commit b06847f). The flow now repairs on the cold view and holds 0.3 ns of setup
    and 0.2 ns of hold margin, since its own repair sees no derate. The
    worst slacks are 0.29 ns slow and 0.21 ns fast.
 
 Planted limit-compare fault read as no value
-   In the first CI run with the logic bench, the planted fault
+   In the first CI run with the logic bench (clean clone of e527f6b), the
+   planted fault
    limit_compare made the bench print 9 failures, but the sign-off read the
    run as giving no value and so did not count the fault as caught. The
    Icarus reset test, which the bench runs, ends a failing run with a
