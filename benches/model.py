@@ -28,6 +28,10 @@ DRIVE_HZ = 2.4e9
 AMPLITUDES = (0.4, 0.8, 1.0, 1.2, 1.4, 1.6)
 CAPACITANCE_FROM = 0.75
 
+# The transistors run at the band's ends and middle; the worst error has
+# always fallen at code 0, where the active part's harmonics weigh most.
+COMPARED_CODES = (0, 3, 7)
+
 MODEL_KEYS = ("l_coil", "c_coil", "c_bank", "c_unit", "g_bank", "g_unit", "c_active",
               "c_active2", "c_active4", "g_active", "g_core", "i_lim")
 
@@ -163,12 +167,24 @@ def model_run(folder, params, r_coils, supply):
 
 
 def transistor_run(folder, header, netlist):
-    """The tune bench's deck, in this bench's own run."""
-    tune = (ROOT / "benches" / "tune.sp").read_text().splitlines()
-    text = preamble("Towlo model bench: the transistors at every code", header, netlist) \
-        + "\n".join(tune[1:]) + "\n"
-    log = run_deck(folder, "transistors", text, "model")
-    return by_code(checked(parse_points(log, "tune_point")), fit.CODES)
+    """The tune bench's circuit at the compared codes, in this bench's own run."""
+    tune = (ROOT / "benches" / "tune.sp").read_text()
+    if ".control" not in tune:
+        raise BenchError("benches/tune.sp has no .control block")
+    circuit = tune.split(".control")[0].splitlines()[1:]
+    lines = [preamble("Towlo model bench: the transistors at the compared codes", header, netlist)]
+    lines += circuit
+    lines += [".control", "foreach step " + " ".join(str(code) for code in COMPARED_CODES),
+              "  alterparam code = $step", "  reset", "  save tp tn", "  tran 5p 60n 0 5p",
+              "  let vdiff = v(tp) - v(tn)",
+              "  meas tran swing pp vdiff from=45n to=60n",
+              "  meas tran first when vdiff=0 rise=1 td=45n",
+              "  meas tran last when vdiff=0 rise=21 td=45n",
+              "  let freq = 20 / (last - first)",
+              '  echo "tune_point code=$step freq_hz=$&freq swing_vpp=$&swing"',
+              "  destroy all", "end", ".endc", ".end", ""]
+    log = run_deck(folder, "transistors", "\n".join(lines), "model")
+    return by_code(checked(parse_points(log, "tune_point")), COMPARED_CODES)
 
 
 def checked(points):
@@ -220,7 +236,7 @@ def main():
     model = model_run(folder, params, r_coils, supply)
     transistors = transistor_run(folder, header, netlist)
     errors = {}
-    for code in fit.CODES:
+    for code in COMPARED_CODES:
         errors[code] = fit.error_pct(model[code]["freq_hz"], transistors[code]["freq_hz"])
         print(f"model_code code={code} model_ghz={model[code]['freq_hz'] / 1e9:.4f} "
               f"transistors_ghz={transistors[code]['freq_hz'] / 1e9:.4f} error_pct={errors[code]:+.3f} "

@@ -1,19 +1,21 @@
-Towlo stress bench: terminal voltages of the devices that the tank reaches
+Towlo stress bench: terminal voltages of the devices that the tank reaches, through every edge
 
 .include spice/towlo_front.spice
 .include spice/towlo_div16.spice
 
-.param code=0
+.param code_from=0 code_to=7
 vdd vdd 0 {vdd}
 vss vss 0 0
 ibias vss ibias 100u
 
-* enable and code pins through 1 kohm
-ven en_drive vss pwl(0 0 2n 0 2.1n {vdd})
+* EN rises, falls and rises again, then the code steps while running
+ven en_drive vss pwl(0 0 2n 0 2.1n {vdd} 40n {vdd} 40.1n 0 70n 0 70.1n {vdd})
 ren en_drive en 1k
-vcode0 code0_drive vss {vdd*(code-2*floor(code/2))}
-vcode1 code1_drive vss {vdd*(floor(code/2)-2*floor(code/4))}
-vcode2 code2_drive vss {vdd*floor(code/4)}
+vcode0 code0_drive vss pwl(0 {vdd*(code_from-2*floor(code_from/2))} 100n {vdd*(code_from-2*floor(code_from/2))}
++ 100.1n {vdd*(code_to-2*floor(code_to/2))})
+vcode1 code1_drive vss pwl(0 {vdd*(floor(code_from/2)-2*floor(code_from/4))} 100n {vdd*(floor(code_from/2)-2*floor(code_from/4))}
++ 100.1n {vdd*(floor(code_to/2)-2*floor(code_to/4))})
+vcode2 code2_drive vss pwl(0 {vdd*floor(code_from/4)} 100n {vdd*floor(code_from/4)} 100.1n {vdd*floor(code_to/4)})
 rcode0 code0_drive code0 1k
 rcode1 code1_drive code1 1k
 rcode2 code2_drive code2 1k
@@ -33,83 +35,128 @@ rdetn vdetn vss 1meg
 .control
 set num_threads=1
 
-* Devices on the tank, with their drain, gate and source nets
-* The bank's internal nets keep their names in the drawn cell, where they are
-* labelled. The tail switch in the mirror is left out: its gate sits at VDD and
-* TAIL never goes below VSS, so it cannot exceed the supply.
-set devices = ( core.mp1 core.mp2 core.mn1 core.mn2 bufp.m1 bufp.m3 bufn.m1 bufn.m3 det.mf1 det.mf2 det.mr1 )
-set drains = ( tp tn tp tn xfront.xactive.xbufp.nn xfront.xactive.xbufp.a xfront.xactive.xbufn.nn xfront.xactive.xbufn.a xfront.xactive.xdet.vdh xfront.xactive.xdet.vdh xfront.xactive.xdet.vdh )
-set gates = ( tn tp tn tp xfront.xactive.xbufp.x xfront.xactive.xbufp.x xfront.xactive.xbufn.x xfront.xactive.xbufn.x tp tn xfront.xactive.xdet.cm )
-set sources = ( vdd vdd xfront.tail xfront.tail vss vdd vss vdd vdetp vdetp vdetn )
+* Devices with their drain, gate, source and bulk nets, and their group
+* Group 1 holds every device with a terminal on the tank, its tail, the
+* detector's inputs or the bank. Group 0 holds the tank buffers, whose
+* inverters swing rail to rail by design and are reported beside the row.
+set devices = ( core.mp1 core.mp2 core.mn1 core.mn2 mirror.msw mirror.mt det.mf1 det.mf2 det.mr1 )
+set drains = ( tp tn tp tn xfront.tail xfront.xactive.xmirror.dt xfront.xactive.xdet.vdh xfront.xactive.xdet.vdh xfront.xactive.xdet.vdh )
+set gates = ( tn tp tn tp xfront.xactive.xmirror.swg ibias tp tn xfront.xactive.xdet.cm )
+set sources = ( vdd vdd xfront.tail xfront.tail xfront.xactive.xmirror.dt vss vdetp vdetp vdetn )
+set bulks = ( vdd vdd vss vss vss vss vss vss vss )
+set groups = ( 1 1 1 1 1 1 1 1 1 )
+foreach side p n
+  set devices = ( $devices buf{$side}.m1 buf{$side}.m2 buf{$side}.m3 buf{$side}.m5 buf{$side}.m6 )
+  set drains = ( $drains xfront.xactive.xbuf{$side}.nn xfront.xactive.xbuf{$side}.a xfront.xactive.xbuf{$side}.a clk$side clk$side )
+  set gates = ( $gates xfront.xactive.xbuf{$side}.x en xfront.xactive.xbuf{$side}.x xfront.xactive.xbuf{$side}.a xfront.xactive.xbuf{$side}.a )
+  set sources = ( $sources vss xfront.xactive.xbuf{$side}.nn vdd vss vdd )
+  set bulks = ( $bulks vss vss vdd vss vdd )
+  set groups = ( $groups 0 0 0 0 0 )
+end
 set bank_nets = ( xfront.xbank.cm xfront.xbank.vl )
+set ends = ( )
 foreach unit 0 1 2 3 4 5 6
   set devices = ( $devices bank.ms$unit bank.mb{$unit}u bank.mb{$unit}n bank.mla$unit bank.mlb$unit )
   set drains = ( $drains xfront.xbank.a$unit xfront.xbank.cm xfront.xbank.gb$unit xfront.xbank.a$unit xfront.xbank.b$unit )
   set gates = ( $gates xfront.xbank.g$unit xfront.xbank.x$unit xfront.xbank.g$unit xfront.xbank.g$unit xfront.xbank.g$unit )
   set sources = ( $sources xfront.xbank.b$unit xfront.xbank.gb$unit xfront.xbank.vl xfront.xbank.vl xfront.xbank.vl )
+  set bulks = ( $bulks vss vss vss vss vss )
+  set groups = ( $groups 1 1 1 1 1 )
   set bank_nets = ( $bank_nets xfront.xbank.a$unit xfront.xbank.b$unit xfront.xbank.g$unit xfront.xbank.x$unit xfront.xbank.gb$unit )
+  set ends = ( $ends xfront.xbank.a$unit xfront.xbank.b$unit )
 end
-let count = 46
+let count = 54
+let end_count = 14
+set terms = ( gate-drain gate-source drain-source gate-bulk drain-bulk source-bulk )
 
 let worst = 0
-set worst_device = none
-set worst_pair = none
-set worst_code = none
+let buffer_worst = 0
+let lowest_end = 10
+set worst_at = none
+set buffer_at = none
+set lowest_at = none
 
-* Run the widest swing (code 0, every switch off), one on unit, and every unit on
-foreach step 0 1 7
-  alterparam code = $step
+* Code 0 stepping to 7, and code 7 stepping to 0, each through both EN edges
+foreach run 0 7
+  if $run = 0
+    alterparam code_from = 0
+    alterparam code_to = 7
+  else
+    alterparam code_from = 7
+    alterparam code_to = 0
+  end
   reset
-  save tp tn vdd vss vdetp vdetn xfront.tail $bank_nets
+  save tp tn vdd vss en ibias vdetp vdetn clkp clkn xfront.tail $bank_nets
+  save xfront.xactive.xmirror.dt xfront.xactive.xmirror.swg xfront.xactive.xdet.vdh xfront.xactive.xdet.cm
   save xfront.xactive.xbufp.x xfront.xactive.xbufp.nn xfront.xactive.xbufp.a xfront.xactive.xbufn.x xfront.xactive.xbufn.nn xfront.xactive.xbufn.a
-  save xfront.xactive.xdet.vdh xfront.xactive.xdet.cm
-  tran 5p 115n 0 5p
+  tran 5p 130n 0 5p
   if length(time) < 10
-    echo "stress: transient failed at code $step"
+    echo "stress: transient failed in the run from code $run"
     quit 1
   end
 
-  * Take the settled window, after the slowest wake-up
-  * Word lists index from 1.
+  * Every term of every device over the whole run, with its time
   let k = 1
   while k <= count
     set dnet = $drains[$&k]
     set gnet = $gates[$&k]
     set snet = $sources[$&k]
-    let vgd = v($gnet) - v($dnet)
-    let vgs = v($gnet) - v($snet)
-    let vds = v($dnet) - v($snet)
-    let window = (time ge 100n) * (time le 115n)
-    let gd = vecmax(abs(vgd) * window)
-    let gs = vecmax(abs(vgs) * window)
-    let ds = vecmax(abs(vds) * window)
-    echo "stress_point code=$step device=$devices[$&k] gd_v=$&gd gs_v=$&gs ds_v=$&ds"
-    if gd > worst
-      let worst = gd
-      set worst_device = $devices[$&k]
-      set worst_pair = gate-drain
-      set worst_code = $step
+    set bnet = $bulks[$&k]
+    let term1 = v($gnet) - v($dnet)
+    let term2 = v($gnet) - v($snet)
+    let term3 = v($dnet) - v($snet)
+    let term4 = v($gnet) - v($bnet)
+    let term5 = v($dnet) - v($bnet)
+    let term6 = v($snet) - v($bnet)
+    let device_worst = 0
+    foreach term 1 2 3 4 5 6
+      let magnitude = abs(term$term)
+      let peak = vecmax(magnitude)
+      let peak_time = vecmax(time * (magnitude ge peak))
+      let peak_ns = peak_time * 1e9
+      if peak > device_worst
+        let device_worst = peak
+      end
+      if $groups[$&k] = 1
+        if peak > worst
+          let worst = peak
+          set worst_at = "$devices[$&k] $terms[$term] at $&peak_ns ns, run from code $run"
+        end
+      else
+        if peak > buffer_worst
+          let buffer_worst = peak
+          set buffer_at = "$devices[$&k] $terms[$term] at $&peak_ns ns, run from code $run"
+        end
+      end
     end
-    if gs > worst
-      let worst = gs
-      set worst_device = $devices[$&k]
-      set worst_pair = gate-source
-      set worst_code = $step
-    end
-    if ds > worst
-      let worst = ds
-      set worst_device = $devices[$&k]
-      set worst_pair = drain-source
-      set worst_code = $step
+    echo "stress_point run=$run device=$devices[$&k] worst_v=$&device_worst"
+    let k = k + 1
+  end
+
+  * Lowest switch end through every edge
+  let k = 1
+  while k <= end_count
+    set node = $ends[$&k]
+    let low = vecmin(v($node))
+    let low_time = vecmax(time * (v($node) le low))
+    let low_ns = low_time * 1e9
+    if low < lowest_end
+      let lowest_end = low
+      set lowest_at = "$node at $&low_ns ns, run from code $run"
     end
     let k = k + 1
   end
-  let swing = vecmax(abs(v(tp) - v(tn)) * window)
-  echo "stress: code $step differential peak $&swing V"
+  let tank_high = vecmax(v(tp))
+  let tank_low = vecmin(v(tp))
+  echo "stress: run from code $run, TP between $&tank_low and $&tank_high V"
   destroy all
 end
 
-echo "stress: worst device $worst_device, $worst_pair, code $worst_code"
+echo "stress: worst tank-side term $worst_at"
+echo "stress: worst buffer term $buffer_at"
+echo "stress: lowest switch end $lowest_at"
 echo "stress_max_v = $&worst"
+echo "stress_buffer_max_v = $&buffer_worst"
+echo "switch_end_min_v = $&lowest_end"
 .endc
 .end

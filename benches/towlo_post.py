@@ -23,6 +23,10 @@ class MeasurementError(Exception):
     pass
 
 
+class NoStart(MeasurementError):
+    pass
+
+
 def parse_points(text, tag):
     """Collect 'tag key=value ...' lines as dictionaries of floats."""
     points = []
@@ -83,8 +87,14 @@ def tune_figures(points):
     }
 
 
-def detector_errors(points, scale=DETECTOR_SCALE):
+DETECTOR_CODES = (0, 3, 7)
+WAKE_CODES = (0, 7)
+BALANCED_WAKE_CODES = (7,)
+
+
+def detector_errors(points, scale=DETECTOR_SCALE, codes=DETECTOR_CODES):
     require(points, ["code", "amp_v", "vdetp", "vdetn"])
+    by_code(points, codes)
     errors = {}
     for point in points:
         amplitude = point["amp_v"]
@@ -122,10 +132,10 @@ def wake_time(times, values, enable_time, settle_window):
     end = times[-1]
     final = [amplitude for time, amplitude in peaks if time >= end - settle_window]
     if len(final) < 4:
-        raise MeasurementError("no steady oscillation at the end of the run")
+        raise NoStart("no steady oscillation at the end of the run")
     final_amplitude = sum(final) / len(final)
     if final_amplitude < MIN_AMPLITUDE_V:
-        raise MeasurementError(f"no oscillation: final peak {final_amplitude:.3g} V")
+        raise NoStart(f"no oscillation: final peak {final_amplitude:.3g} V")
     before = [amplitude for time, amplitude in peaks
               if end - 2 * settle_window <= time < end - settle_window]
     if not before or abs(sum(before) / len(before) - final_amplitude) > SETTLED_FRACTION * final_amplitude:
@@ -134,6 +144,20 @@ def wake_time(times, values, enable_time, settle_window):
         if time > enable_time and amplitude >= 0.9 * final_amplitude:
             return time - enable_time, final_amplitude
     raise MeasurementError("envelope never reached 90 % of its final value")
+
+
+def wake_figures(points, folder, codes):
+    """Slowest wake over the codes, each from its own waveform file."""
+    require(points, ["code", "ten_s"])
+    by_code(points, codes)
+    slowest = None
+    for point in points:
+        code = int(point["code"])
+        times, values = read_waveform(Path(folder) / f"wake_code{code}")
+        wake, amplitude = wake_time(times, values, point["ten_s"], 10e-9)
+        print(f"wake_code{code}: {wake * 1e9:.2f} ns to 90 % of {amplitude:.3f} V")
+        slowest = wake if slowest is None else max(slowest, wake)
+    return {"wake_ns": slowest * 1e9}
 
 
 def crossings(times, values, rising=True):
@@ -230,8 +254,8 @@ def run_folder():
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("tune", "det", "wake", "modes"):
-        print("usage: towlo_post.py tune|det|wake|modes", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("tune", "det", "wake", "wake_balanced", "modes"):
+        print("usage: towlo_post.py tune|det|wake|wake_balanced|modes", file=sys.stderr)
         return 2
     bench = argv[1]
     folder = run_folder()
@@ -251,16 +275,20 @@ def main(argv):
 
     # wake-up envelope
     if bench == "wake":
-        points = parse_points(log, "wake_point")
-        require(points, ["code", "ten_s"])
-        slowest = None
-        for point in points:
-            code = int(point["code"])
-            times, values = read_waveform(folder / f"wake_code{code}")
-            wake, amplitude = wake_time(times, values, point["ten_s"], 10e-9)
-            print(f"wake_code{code}: {wake * 1e9:.2f} ns to 90 % of {amplitude:.3f} V")
-            slowest = wake if slowest is None else max(slowest, wake)
-        print(f"wake_ns = {slowest * 1e9:.4g}")
+        for name, value in wake_figures(parse_points(log, "wake_point"), folder, WAKE_CODES).items():
+            print(f"{name} = {value:.4g}")
+
+    # balanced tank under mismatch: a sample that does not start prints no wake time
+    if bench == "wake_balanced":
+        try:
+            figures = wake_figures(parse_points(log, "wake_point"), folder, BALANCED_WAKE_CODES)
+        except NoStart as error:
+            print(f"wake_balanced: no start, {error}")
+            print("started = 0")
+        else:
+            print("started = 1")
+            for name, value in figures.items():
+                print(f"{name} = {value:.4g}")
 
     # mode changes
     if bench == "modes":

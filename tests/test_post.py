@@ -47,9 +47,11 @@ def test_tune_missing_or_garbled_input_fails():
 
 def test_detector_error_sign_and_worst():
     log = ("det_point code=0 amp_v=1.0 vdetp=0.75 vdetn=0.25\n"
+           "det_point code=3 amp_v=0.8 vdetp=0.70 vdetn=0.25\n"
            "det_point code=7 amp_v=0.5 vdetp=0.45 vdetn=0.25\n")
     errors = post.detector_errors(post.parse_points(log, "det_point"), scale=2.0)
     assert errors[0] == pytest.approx(0.0, abs=1e-9)
+    assert errors[3] == pytest.approx(12.5)
     assert errors[7] == pytest.approx(-20.0)
     assert post.worst_signed({0: 8.0, 3: -12.0}) == -12.0
     assert post.worst_signed({0: -12.0, 3: 8.0}) == -12.0
@@ -188,3 +190,59 @@ def test_mode_figures_missing_input_fails(tmp_path):
             "modes_divider from_s=65e-9 to_s=500e-9\nmodes_pass from_s=5e-9 to_s=500e-9\n")
     with pytest.raises((post.MeasurementError, OSError)):
         post.mode_figures(log, tmp_path)
+
+
+def det_log(codes):
+    return "\n".join(f"det_point code={code} amp_v=1.0 vdetp=0.75 vdetn=0.25" for code in codes)
+
+
+def test_detector_needs_codes_0_3_and_7():
+    errors = post.detector_errors(post.parse_points(det_log([0, 3, 7]), "det_point"), scale=2.0)
+    assert sorted(errors) == [0, 3, 7]
+    for codes in ([0, 7], [3, 7], [0, 3], [0, 3, 7, 7], [0, 3, 5]):
+        with pytest.raises(post.MeasurementError):
+            post.detector_errors(post.parse_points(det_log(codes), "det_point"), scale=2.0)
+
+
+def write_wake(folder, code, tau, amplitude=1.2, t_enable=5e-9):
+    times, values = growing_sine(t_enable, tau, amplitude)
+    (folder / f"wake_code{code}").write_text(
+        "".join(f"{time:.6e} {value:.6e}\n" for time, value in zip(times, values)))
+    return f"wake_point code={code} ten_s={t_enable}"
+
+
+def test_wake_figures_take_the_slowest_code(tmp_path):
+    log = "\n".join([write_wake(tmp_path, 0, 2e-9), write_wake(tmp_path, 7, 6e-9)])
+    figures = post.wake_figures(post.parse_points(log, "wake_point"), tmp_path, (0, 7))
+    assert figures["wake_ns"] == pytest.approx(6 * math.log(10), abs=0.25)
+
+    # the same slowest figure with the codes' speeds swapped
+    log = "\n".join([write_wake(tmp_path, 0, 6e-9), write_wake(tmp_path, 7, 2e-9)])
+    figures = post.wake_figures(post.parse_points(log, "wake_point"), tmp_path, (0, 7))
+    assert figures["wake_ns"] == pytest.approx(6 * math.log(10), abs=0.25)
+
+
+def test_wake_figures_need_codes_0_and_7(tmp_path):
+    log = write_wake(tmp_path, 7, 6e-9)
+    with pytest.raises(post.MeasurementError):
+        post.wake_figures(post.parse_points(log, "wake_point"), tmp_path, (0, 7))
+    log = "\n".join([write_wake(tmp_path, 0, 2e-9), "wake_point code=7 ten_s=5e-9"])
+    (tmp_path / "wake_code7").unlink()
+    with pytest.raises((post.MeasurementError, OSError)):
+        post.wake_figures(post.parse_points(log, "wake_point"), tmp_path, (0, 7))
+
+
+def test_balanced_wake_prints_no_time_without_a_start(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text(write_wake(tmp_path, 7, 6e-9) + "\n")
+    assert post.main(["towlo_post.py", "wake_balanced"]) == 0
+    printed = capsys.readouterr().out
+    assert "started = 1" in printed
+    assert "wake_ns = 13.8" in printed
+
+    # a tank that stays silent
+    (tmp_path / "run.log").write_text(write_wake(tmp_path, 7, 6e-9, amplitude=0.01) + "\n")
+    assert post.main(["towlo_post.py", "wake_balanced"]) == 0
+    printed = capsys.readouterr().out
+    assert "started = 0" in printed
+    assert "wake_ns" not in printed
