@@ -11,7 +11,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/geomet
 
 export TMPDIR := /tmp
 
-.PHONY: all build netlists coil model rtl bank-check layout top test pytest signoff pending crossings mismatch datasheet-plots long-windows clean
+.PHONY: all build netlists coil model rtl bank-check layout layout-images top test pytest signoff pending crossings mismatch datasheet-plots long-windows clean
 
 all: build top
 
@@ -40,13 +40,24 @@ build/coil/towlo_coil.spice: coil/towlo_coil.toml coil/coilgen.py coil/substrate
 	$(PYTHON) coil/coilgen.py coil/towlo_coil.toml -o $@
 
 # Drawn blocks from their Magic scripts, each run in build/layout
+# Magic exits 0 after a Tcl error and leaves the old GDS, so the target is
+# removed first and these log lines fail the run: a Tcl error ("Error parsing"),
+# an unknown command, layer or cell, and a coordinate that did not parse.
+MAGIC_ERRORS := ^Error|invalid command name|Unrecognized layer|couldn.t be read|cannot be parsed
+
 layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	@echo "layout: $<"
 	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1 || { tail -20 $*.log; echo "layout: magic failed on $<"; exit 1; }
+	@if grep -nE '$(MAGIC_ERRORS)' build/layout/$*.log; then rm -f $@; echo "layout: errors in build/layout/$*.log"; exit 1; fi
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "layout: $< wrote no $@"; exit 1; }
+
+# Layout pictures for the docs, from the current GDS
+layout-images: $(LAYOUTS)
+	@set -e; for gds in $(LAYOUTS); do $(PYTHON_EXE) layout/render.py $$gds doc/img/$$(basename $$gds .gds).png; done
 
 # Tank and core model for ngspice
 model: build/model/towlo_osc.osdi
@@ -83,7 +94,7 @@ mismatch: build
 # Datasheet curves from their own runs, outside CI (about 32 minutes on 3 cores)
 datasheet-plots: build
 	$(PYTHON) scripts/plots.py all --out build/plots --jobs 3
-	$(PYTHON_EXE) layout/render.py build/layout/towlo_core.gds doc/img/towlo_core.png
+	$(MAKE) layout-images
 
 # Long self-test windows through the model, outside CI (about 15 minutes)
 long-windows: model rtl
