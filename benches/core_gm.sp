@@ -2,9 +2,9 @@ Towlo core negative conductance at 2.4 GHz
 
 vdd vdd 0 {vdd}
 
-* tail mirror, 34:1 from 100 uA as in towlo_mirror but without its enable switches
+* tail mirror, 34:1 from 100 uA in fingers of 16.8 um as in towlo_mirror, without its enable switches
 ibias 0 ndiode 100u
-xmd ndiode ndiode 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=16.8 nf=2
+xmd ndiode ndiode 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=16.8 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

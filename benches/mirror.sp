@@ -8,9 +8,16 @@ ibias 0 ibias 100u
 ven en_drive 0 pwl(0 0 5n 0 5.1n {vdd})
 ren en_drive en 1k
 
-* TAIL at the diode's voltage for the ratio, then held where the pair's sources sit
-btail tail_drive 0 v = {follow} * v(ibias) + {(1 - follow) * vtail}
-vsense tail_drive tail dc 0
+* TAIL follows the diode's voltage for the ratio. For the kick share it is
+* loaded as the core loads it: from VDD through a resistor that sets the
+* running level vtail at 3.4 mA, and with the core's extracted tail
+* capacitance (0.42 pF with the tank at VDD to 0.63 pF running, tt), so TAIL
+* starts near VDD in power-down as in the macro.
+btail tail_drive 0 v = v(ibias)
+rfollow tail_drive tail_load {follow > 0.5 ? 1m : 1e12}
+rload vdd tail_load {follow > 0.5 ? 1e12 : (vdd - vtail) / 3.4m}
+ctail tail_load 0 0.6p
+vsense tail_load tail dc 0
 
 xdut vdd 0 ibias en nb kick tail towlo_mirror
 
@@ -50,7 +57,9 @@ foreach case 1 2 3
   let off_ua = itoff * 1e6
   let final_ma = itfinal * 1e3
   meas tran tailv avg v(tail) from=280n to=300n
+  meas tran tailstart find v(tail) at=ten
   echo "mirror: TAIL at $&tailv V, tail $&final_ma mA settled, $&off_ua uA before EN"
+  echo "mirror: TAIL at $&tailstart V when EN rises"
   if $case = 1
     echo "ratio = $&ratio"
   end

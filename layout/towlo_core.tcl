@@ -60,10 +60,12 @@ set cross(pfet) {{TP TN} {TN TP} {TN TP} {TP TN}}   ;# MP1A MP2A MP2B MP1B
 
 # Met2 tracks over a row, from its centre
 # Both rows use the same order, which is what makes the top-to-bottom mirror
-# swap TP and TN. TP and TN get 1.2 um, the source rail 1 um twice.
+# swap TP and TN. A drain track carries up to one half's 1.7 mA across the
+# row to its trunk, so it gets 1.8 um (0.94 mA/um). Each row's 1.7 mA of
+# source current splits over two 1 um tracks (0.85 mA/um).
 set track(source_top) {2.7 3.7}
-set track(TP) {1.0 2.2}
-set track(TN) {-2.2 -1.0}
+set track(TP) {0.5 2.3}
+set track(TN) {-2.3 -0.5}
 set track(source_bottom) {-3.7 -2.7}
 
 proc row {row_centre kind pitch nf strap_in strap_out devices dummy_half} {
@@ -102,7 +104,7 @@ proc row {row_centre kind pitch nf strap_in strap_out devices dummy_half} {
         }
 
         # Link the straps on met3 and tap the gate's track
-        foreach offset {-2.88 0.0 2.88} {
+        foreach offset {-2.72 0.0 2.72} {
             set link_x [expr {$centre_x + $offset}]
             foreach end {-1 1} {
                 set strap_y [expr {$row_centre + $end * ($strap_in + $strap_out) / 2.0}]
@@ -171,8 +173,8 @@ proc quad {centre_y kind pitch nf strap_in strap_out dummy_half ring_contact rin
     foreach row_centre $rows {
         foreach name {source_top source_bottom} {
             lassign $track($name) t0 t1
-            via 2 -0.85 [expr {$row_centre + $t0 + 0.15}] \
-                0.85 [expr {$row_centre + $t1 - 0.15}]
+            via 2 -1.55 [expr {$row_centre + $t0 + 0.15}] \
+                1.55 [expr {$row_centre + $t1 - 0.15}]
         }
     }
 
@@ -211,22 +213,28 @@ via 1 [expr {-$ring_x + 0.4}] [expr {$vss_top - 0.335}] \
 pin VSS m2 [expr {-$ring_x}] [expr {$vss_top - 2.1}] $ring_x [expr {$vss_top - 0.1}]
 
 # Bring TAIL straight down through the VSS rail
+# 3.4 um of met3 for the 3.4 mA (1.0 mA/um), 0.48 um clear of the gate links
 set tail_bottom [expr {$vss_top - 2.8}]
-rect m3 -1.0 $tail_bottom 1.0 [expr {$nmos_y + $row_y + 3.7}]
-pin TAIL m3 -1.0 $tail_bottom 1.0 [expr {$tail_bottom + 0.5}]
+rect m3 -1.7 $tail_bottom 1.7 [expr {$nmos_y + $row_y + 3.7}]
+pin TAIL m3 -1.7 $tail_bottom 1.7 [expr {$tail_bottom + 0.5}]
 
 # Lay the VDD rail along the PMOS ring and feed it from the source strap
+# The rail is 4 um of met2 (0.85 mA/um with all 3.4 mA from one end) and the
+# strap 3.4 um of met3 (1.0 mA/um), joined by a via2 array of about 60 cuts.
 set vdd_bottom [expr {$pmos_y + $ring_y - 0.2}]
-rect m2 [expr {-$ring_x - 0.2}] $vdd_bottom [expr {$ring_x + 0.2}] [expr {$vdd_bottom + 2.2}]
+rect m2 [expr {-$ring_x - 0.2}] $vdd_bottom [expr {$ring_x + 0.2}] [expr {$vdd_bottom + 4.0}]
 via 1 [expr {-$ring_x + 0.4}] [expr {$vdd_bottom + 0.065}] \
     [expr {$ring_x - 0.4}] [expr {$vdd_bottom + 0.335}]
-rect m3 -1.0 [expr {$pmos_y - $row_y - 3.7}] 1.0 [expr {$vdd_bottom + 2.2}]
-via 2 -0.85 [expr {$vdd_bottom + 0.6}] 0.85 [expr {$vdd_bottom + 2.0}]
-pin VDD m2 [expr {-$ring_x}] [expr {$vdd_bottom + 0.1}] $ring_x [expr {$vdd_bottom + 2.1}]
+rect m3 -1.7 [expr {$pmos_y - $row_y - 3.7}] 1.7 [expr {$vdd_bottom + 4.0}]
+via 2 -1.55 [expr {$vdd_bottom + 0.6}] 1.55 [expr {$vdd_bottom + 3.8}]
+pin VDD m2 [expr {-$ring_x}] [expr {$vdd_bottom + 0.1}] $ring_x [expr {$vdd_bottom + 3.9}]
 
 # Run the TP and TN trunks over the same span, on met4 under met5
-set trunk_bottom [expr {$nmos_y - $row_y - 2.2}]
-set trunk_top [expr {$pmos_y + $row_y + 2.2}]
+# A trunk carries up to the whole 3.4 mA between the NMOS and PMOS quads.
+# Met5 takes 62 % of it by sheet resistance (0.0285 against 0.047 ohm/sq on
+# met4): 0.88 mA/um on met5 and 0.54 mA/um on met4, each 2.4 um wide.
+set trunk_bottom [expr {$nmos_y - $row_y - 2.4}]
+set trunk_top [expr {$pmos_y + $row_y + 2.4}]
 foreach name {TP TN} side {-1 1} {
     set x0 [expr {$side > 0 ? $trunk_in : -$trunk_out}]
     set x1 [expr {$side > 0 ? $trunk_out : -$trunk_in}]
@@ -238,8 +246,10 @@ foreach name {TP TN} side {-1 1} {
 }
 
 # Hang the kick capacitor off the TP trunk
-# The generator brings the bottom plate up to met4 on the cell's right edge,
-# which faces the trunk; the top plate leaves to the left as KICK.
+# It stays on TP alone: this asymmetry turns the common-mode step at the
+# enable edge into the seed that starts the tank. The generator brings the
+# bottom plate up to met4 on the cell's right edge, which faces the trunk;
+# the top plate leaves to the left as KICK.
 set kick_x [expr {-$trunk_out - 4.0}]
 set kick_y [expr {($nmos_y + $pmos_y) / 2.0}]
 place towlo_core_kick $kick_x $kick_y

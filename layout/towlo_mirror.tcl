@@ -72,8 +72,10 @@ proc device {cell kind w l nf args} {
 puts "towlo_mirror: device cells"
 set mirror_pitch 0.79     ;# the generator's finger pitch at L = 0.5
 set switch_pitch 0.48     ;# and at L = 0.15
+# The diode is one finger of the tail's 16.8 um, so the 34:1 ratio is a
+# count of identical fingers.
 device towlo_mirror_tail nfet_01v8 16.8 0.5 17
-device towlo_mirror_diode nfet_01v8 8.4 0.5 2
+device towlo_mirror_diode nfet_01v8 16.8 0.5 1
 device towlo_mirror_dummy nfet_01v8 16.8 0.5 2
 device towlo_mirror_switch nfet_01v8 8 0.15 34
 
@@ -116,14 +118,15 @@ box values 0 0 0 0
 # The diode sits between the two tail halves, so the centroids of MD and MT
 # coincide. Two-finger dummies close the row at both ends.
 set gap 0.5             ;# between diffusions, clears the 0.21 um poly rule at the pads
-set diode_half [expr {$mirror_pitch + 0.145}]
+set diode_half [expr {0.5 * $mirror_pitch + 0.145}]
+set dummy_half [expr {$mirror_pitch + 0.145}]
 set tail_half [expr {8.5 * $mirror_pitch + 0.145}]
 set tail_x [expr {$diode_half + $gap + $tail_half}]
-set dummy_x [expr {$tail_x + $tail_half + $gap + $diode_half}]
-set row_edge [expr {$dummy_x + $diode_half}]
+set dummy_x [expr {$tail_x + $tail_half + $gap + $dummy_half}]
+set row_edge [expr {$dummy_x + $dummy_half}]
 set ring_x [expr {$row_edge + 1.1}]
 set ring_y 9.7          ;# 0.9 um past the gate pads
-set switch_y 16.1       ;# 1 um between the two rings
+set switch_y 16.1       ;# 1 um between the two rings, bridged on met1
 set switch_ring_y 5.4
 set switch_half [expr {17 * $switch_pitch + 0.145}]
 
@@ -135,9 +138,11 @@ set track(DT_top) {5.0 7.8}
 set track(DT_bottom) {-7.8 -5.0}
 
 # Met2 tracks over the switch, from its centre
-set switch_track(TAIL) {0.7 3.3}
-set switch_track(SWG) {-0.25 0.25}
-set switch_track(DT) {-3.3 -0.7}
+# TAIL and DT carry the whole 3.4 mA on 3.4 um each (1.0 mA/um). Met2 that
+# wide needs 0.28 um of space, so SWG is narrowed to 0.34 um.
+set switch_track(TAIL) {0.45 3.85}
+set switch_track(SWG) {-0.17 0.17}
+set switch_track(DT) {-3.85 -0.45}
 
 # Strap a cell's gate contacts on met1, above and below its centre
 # Each strap grows outward from the pads, away from the diffusion strips.
@@ -150,7 +155,8 @@ proc strap {x y half pad} {
 }
 
 # Link both straps with met3 and drop onto a met2 track
-proc link {x y pad track_y} {
+# A narrow track gets one via2 with its met2 grown sideways only.
+proc link {x y pad track_y {narrow 0}} {
     foreach side {-1 1} {
         set strap_y [expr {$y + $side * ($pad + 0.045)}]
         rect via1 [expr {$x - 0.2}] [expr {$strap_y - 0.13}] [expr {$x + 0.2}] [expr {$strap_y + 0.13}]
@@ -158,7 +164,12 @@ proc link {x y pad track_y} {
         via 2 [expr {$x - 0.25}] [expr {$strap_y - 0.14}] [expr {$x + 0.25}] [expr {$strap_y + 0.14}]
     }
     rect m3 [expr {$x - 0.3}] [expr {$y - $pad - 0.245}] [expr {$x + 0.3}] [expr {$y + $pad + 0.245}]
-    via 2 [expr {$x - 0.25}] [expr {$track_y - 0.2}] [expr {$x + 0.25}] [expr {$track_y + 0.2}]
+    if {$narrow} {
+        rect via2 [expr {$x - 0.14}] [expr {$track_y - 0.14}] [expr {$x + 0.14}] [expr {$track_y + 0.14}]
+        rect m2 [expr {$x - 0.19}] [expr {$track_y - 0.14}] [expr {$x + 0.19}] [expr {$track_y + 0.14}]
+    } else {
+        via 2 [expr {$x - 0.25}] [expr {$track_y - 0.2}] [expr {$x + 0.25}] [expr {$track_y + 0.2}]
+    }
 }
 
 # Drop via1 from each strip onto its net's tracks
@@ -181,7 +192,7 @@ set mirror_tracks [dict create \
     IBIAS [list $track(IBIAS)]]
 
 place towlo_mirror_diode 0 [expr {-$gate_y(towlo_mirror_diode)}]
-strips 0 $mirror_pitch 2 {VSS IBIAS} $mirror_tracks
+strips 0 $mirror_pitch 1 {VSS IBIAS} $mirror_tracks
 strap 0 0 $diode_half $pad_y(towlo_mirror_diode)
 link 0 0 $pad_y(towlo_mirror_diode) 0
 
@@ -199,16 +210,16 @@ foreach side {-1 1} nets {{VSS DT} {DT VSS}} {
     set x [expr {$side * $dummy_x}]
     place towlo_mirror_dummy $x [expr {-$gate_y(towlo_mirror_dummy)}]
     set top [expr {$pad_y(towlo_mirror_dummy) + 0.205}]
-    rect m1 [expr {$x - $side * $diode_half}] -$top [expr {$side * $ring_x}] $top
+    rect m1 [expr {$x - $side * $dummy_half}] -$top [expr {$side * $ring_x}] $top
 }
 
 # Run the tracks
+# Both VSS tracks end on the VSS strap at the left, 1.7 mA each in 2.4 um
+# (0.71 mA/um), so no tail current runs in the ring.
+set strap_x0 [expr {-$ring_x - 4.6}]
 foreach name {VSS_top VSS_bottom} {
     lassign $track($name) t0 t1
-    rect m2 -$ring_x $t0 $ring_x $t1
-    foreach side {-1 1} {
-        via 1 [expr {$side * $ring_x - 0.135}] [expr {$t0 + 0.1}] [expr {$side * $ring_x + 0.135}] [expr {$t1 - 0.1}]
-    }
+    rect m2 $strap_x0 $t0 $ring_x $t1
 }
 set dt_edge [expr {$tail_x + $tail_half}]
 foreach name {DT_top DT_bottom} {
@@ -219,6 +230,14 @@ lassign $track(IBIAS) t0 t1
 rect m2 [expr {-$tail_x}] $t0 [expr {$ring_x + 1.4}] $t1
 
 ring psc psd -$ring_x -$ring_y $ring_x $ring_y
+
+# Bring VSS out on a met2 strap beside the ring
+# 4.8 um of met2 carries the 3.4 mA at 0.71 mA/um. A via1 column ties the
+# ring's left side to it, so the ring reaches VSS on metal.
+set strap_y0 [expr {-$ring_y - 0.2}]
+set strap_y1 [expr {$ring_y + 0.2}]
+rect m2 $strap_x0 $strap_y0 [expr {-$ring_x + 0.2}] $strap_y1
+via 1 [expr {-$ring_x - 0.135}] [expr {-$ring_y + 0.4}] [expr {-$ring_x + 0.135}] [expr {$ring_y - 0.4}]
 
 # Tail switch row above
 # The generator puts the gate contacts alternately on top and bottom at
@@ -231,7 +250,7 @@ set switch_tracks [dict create \
 strips 0 $switch_pitch 34 {DT TAIL} $switch_tracks
 strap 0 $switch_y $switch_half $pad_y(towlo_mirror_switch)
 foreach x {-8.0 -2.8 2.8 8.0} {
-    link $x $switch_y $pad_y(towlo_mirror_switch) $switch_y
+    link $x $switch_y $pad_y(towlo_mirror_switch) $switch_y 1
 }
 foreach name {TAIL SWG DT} {
     lassign $switch_track($name) t0 t1
@@ -245,8 +264,13 @@ foreach name {TAIL SWG DT} {
 }
 ring psc psd -$ring_x [expr {$switch_y - $switch_ring_y}] $ring_x [expr {$switch_y + $switch_ring_y}]
 
+# Bridge the 0.6 um between the two rings' met1
+rect m1 [expr {-$ring_x - 0.2}] [expr {$ring_y - 0.2}] [expr {$ring_x + 0.2}] \
+    [expr {$switch_y - $switch_ring_y + 0.2}]
+
 # Carry DT up to the switch on met3
-# Four columns of 1 um share the 3.4 mA, placed between the gate links
+# Four columns of 1 um share the 3.4 mA (0.85 mA/um), placed between the
+# gate links, each with at least 12 via2 at either end.
 lassign $switch_track(DT) s0 s1
 foreach x [list [expr {-$tail_x - 2.75}] [expr {-$tail_x + 2.75}] \
                [expr {$tail_x - 2.75}] [expr {$tail_x + 2.75}]] {
@@ -365,7 +389,7 @@ foreach name {IBIAS NB EN KICK} {
 }
 lassign $switch_track(TAIL) t0 t1
 pin TAIL m2 [expr {-$ring_x - 1.5}] [expr {$switch_y + $t0}] [expr {-$ring_x - 0.5}] [expr {$switch_y + $t1}]
-pin VSS m1 [expr {$ring_x + 0.2}] [lindex $rail 0] [expr {$ring_x + 1.0}] [lindex $rail 1]
+pin VSS m2 $strap_x0 $strap_y0 [expr {-$ring_x - 0.4}] $strap_y1
 pin VDD m1 [expr {$pmos_x1 - 0.4}] [lindex $rail 0] [expr {$pmos_x1 + 0.6}] [lindex $rail 1]
 
 # Write the GDS in the working directory

@@ -12,10 +12,10 @@ C {devices/ipin.sym} -520 -210 0 0 {name=p4 lab=EN}
 C {devices/iopin.sym} -520 -180 0 0 {name=p5 lab=NB}
 C {devices/opin.sym} -520 -150 0 0 {name=p6 lab=KICK}
 C {devices/iopin.sym} -520 -120 0 0 {name=p7 lab=TAIL}
-T {Reference diode: 16.8 um at L = 0.5 carries the 100 uA
-at 6 uA/um, V_GS about 0.76 V at tt. IBIAS always flows, so this
+T {Reference diode: one finger of 16.8 um at L = 0.5, the tail's own unit,
+carries the 100 uA at 6 uA/um, V_GS about 0.76 V at tt. IBIAS always flows, so this
 node never moves with EN. Every sink in the macro copies it.} -300 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -300 0 0 {name=MD L=0.5 W=16.8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -300 0 0 {name=MD L=0.5 W=16.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -180 -330 0 1 {name=l1 lab=IBIAS}
 C {devices/lab_pin.sym} -220 -300 0 0 {name=l2 lab=IBIAS}
 C {devices/lab_pin.sym} -180 -270 0 1 {name=l3 lab=VSS}
@@ -111,16 +111,19 @@ C {devices/lab_pin.sym} 480 100 0 0 {name=l62 lab=SWG}
 C {devices/lab_pin.sym} 520 130 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 520 100 0 1 {name=l64 lab=VSS}
 T {KS delay: a 400 fF MOS capacitor against MKN's 25 uA holds KICK
-until the tail is near its settled current. Opening the pass gate shares
-NB's load with the diode node, which dips and recovers in about 2.5 ns.
-With 270 fF the tail carried only 68 % at KICK at ff_hot (mirror bench).} 450 180 0 0 0.2 0.2 {}
+until the tail is near its settled current. KICK releases the detector's
+output clamps, so the detector pins charge upward from VSS only once the
+tank runs. The tank does not wait for KICK: the enable edge starts it.
+Opening the pass gate shares NB's load with the diode node, which dips
+and recovers in about 2.5 ns. With 270 fF the tail carried only 68 % at
+KICK at ff_hot (mirror bench).} 450 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 260 0 0 {name=MKC L=8 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 480 260 0 0 {name=l66 lab=KS}
 C {devices/lab_pin.sym} 520 290 0 1 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 520 260 0 1 {name=l68 lab=VSS}
 T {Three inverters square KS into KICK;
-the last drives the 15 fF kick MIM and the detector clamps.} 650 -100 0 0 0.2 0.2 {}
+the last drives the detector clamps and the 15 fF kick MIM.} 650 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MK1P L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l70 lab=KS}
