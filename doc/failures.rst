@@ -289,3 +289,73 @@ Negative inductance
 Resistor reference temperature
    ngspice ignores ``tref`` on a resistor model, so the coil's own model
    sets ``tnom = 30`` to match the kit's metal resistors.
+
+Drawn core and mirror
+---------------------
+
+Tail switch ring tied to VSS only through the substrate
+   The p+ ring around the mirror's tail switch had met1 over its whole
+   length, but that met1 stopped 0.6 um short of the mirror's own ring and
+   met no other metal. LVS and extraction passed, because Magic merges every
+   p+ tap into the substrate node. It was found by reading the layout with
+   a connectivity of metals, contacts and taps in which no substrate joins
+   them, where the switch ring came out as a net of its own. A met1 bridge now
+   joins the two rings, and with the same reading every ring and tap of the
+   core and the mirror lands on its supply's labelled net.
+
+Tail current through a 0.6 um met1 rail
+   All 3.4 mA of the tail left the mirror through the ring's 0.4 um met1 side
+   and a 0.6 um met1 rail to a VSS pin of 0.8 by 0.6 um: about 5.8 mA/um in
+   the rail and 8.5 mA/um at the neck, against the 1 mA/um that the layout
+   allows itself (the kit allows about 2.8 on met1 at 90 C). The left-end
+   vias reached the pin only through about 37 um of ring, about 12 ohm. Both
+   VSS tracks now end on a 4.8 um met2 strap beside the ring that carries
+   the VSS pin (0.71 mA/um), and no tail current runs in the ring. The same
+   rule also failed on the mirror's TAIL track (2.6 um of met2, now
+   3.4 um), the core's VDD rail (2.2 um of met2, now 4 um), the core's
+   TAIL and VDD straps (2 um of met3, now 3.4 um) and the core's drain
+   tracks, which carry up to one half's 1.7 mA across a row in 1.2 um (now
+   1.8 um).
+
+Wide metal spacing after the widening
+   Met2 over 3 um wide needs 0.28 um of space (m2.3ab) and met3 over 3 um
+   needs 0.4 um (m3.3cd). The widened TAIL track fell 0.15 um from SWG and
+   0.255 um from the gate links' pads, and the core's 3.4 um straps 0.32 um
+   from the inner gate links. SWG is now a 0.34 um track with single via2
+   drops grown sideways, and the core's inner gate links moved 0.16 um out.
+
+Gate links opened by an undersized via2
+   The first single via2 drop on SWG was painted as a 0.2 um square. Magic
+   treats via2 as a contact area of at least 0.28 um and wrote no cut for
+   it, so the bottom gate strap of the tail switch lost SWG and LVS failed.
+   The drop is now a 0.28 um via2 area.
+
+Un-crossed NMOS quad passed DRC and LVS
+   Drawn with both halves of MN1 on the left (the quad's net table changed),
+   the core passed DRC and LVS, because LVS merges parallel halves. The
+   centroid rows of the core and the mirror now read each matched device's
+   gate positions from the drawn GDS, with devices found by their gate and
+   diffusion nets, and the planted un-crossed quad fails the NMOS row with
+   10.4 um between the centroids.
+
+Stale GDS after a script error
+   Magic exits 0 after a Tcl error, and the layout rule checked only that a
+   GDS existed, so a failed script left the old GDS in place and it passed.
+   The rule now removes the GDS before the run and fails on error lines in
+   Magic's log.
+
+Kick share measured with TAIL held at 0.3 V
+   The mirror bench held TAIL with a source at 0.3 V, while in the macro TAIL
+   starts from near VDD in power-down and falls as the tail current rises.
+   The bench now loads TAIL from VDD through a resistor that gives about
+   0.3 V at 3.4 mA, with the core's extracted tail capacitance (0.42 pF with
+   the tank at VDD to 0.63 pF running at tt, taken as 0.6 pF).
+
+Start-up credited to the KICK edge
+   The notes said that the KICK edge steps TP by about 15 mV to start the
+   oscillator. In the wake bench at ss_hot KICK rose 14.8 ns after EN, while
+   the code 7 envelope had reached 90 % at 9.75 ns. The enable edge starts the
+   tank: its common-mode step reaches the differential mode through the kick
+   MIM, which loads TP alone while KICK is low, for a seed of about 0.43 mV
+   1 ns after EN. KICK releases the detector's output clamps, and the notes
+   now say so.

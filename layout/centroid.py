@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import sys
 import tomllib
 
@@ -122,11 +123,13 @@ def extract(layout, top):
             raise CheckError(f"no net at the gate at {centre}")
         sides = []
         step = STEP_UM
-        for point in [(box.left * dbu - step, centre.y), (box.right * dbu + step, centre.y),
-                      (centre.x, box.bottom * dbu - step), (centre.x, box.top * dbu + step)]:
-            net = l2n.probe_net(source_drain, db.DPoint(*point))
+        probes = [(box.left * dbu - step, centre.y, "width"), (box.right * dbu + step, centre.y, "width"),
+                  (centre.x, box.bottom * dbu - step, "height"), (centre.x, box.top * dbu + step, "height")]
+        for x, y, across in probes:
+            net = l2n.probe_net(source_drain, db.DPoint(x, y))
             if net is not None:
                 sides.append(net_name(net))
+                width = (box.height() if across == "width" else box.width()) * dbu
         if len(sides) != 2:
             raise CheckError(f"gate at {centre} has {len(sides)} diffusion sides, not 2")
         inside_well = (db.Region(polygon) - layer["nwell"]).is_empty()
@@ -136,8 +139,91 @@ def extract(layout, top):
             "terminals": sorted(sides),
             "x": centre.x, "y": centre.y,
             "area": polygon.area() * dbu * dbu,
+            "width": width,
         })
     return gates
+
+
+def read_netlist(path, cell):
+    """Kit MOSFETs of one subcircuit of a SPICE netlist, following includes"""
+    lines = []
+
+    def gather(name, depth):
+        if depth > 8:
+            raise CheckError(f"includes nest too deep at {name}")
+        try:
+            with open(name) as handle:
+                text = handle.read()
+        except OSError as error:
+            raise CheckError(f"cannot read the netlist {name}: {error}")
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0].lower() in (".include", ".inc") and len(words) > 1:
+                target = words[1].strip("'\"")
+                gather(os.path.join(os.path.dirname(name), target), depth + 1)
+            else:
+                lines.append(line)
+
+    gather(path, 0)
+
+    # Join continuation lines and keep the cell's own subcircuit
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    ports, devices, inside = None, [], False
+    for line in joined:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            if inside:
+                ports = set(word for word in words[2:] if "=" not in word)
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] in "xm":
+            model = next((word for word in words[1:] if "fet" in word and "=" not in word), None)
+            if model is None or len(words) < 5:
+                continue
+            params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            try:
+                width = float(params["w"]) * float(params.get("m", "1"))
+            except (KeyError, ValueError):
+                raise CheckError(f"no width on the device line {words[0]} of {path}")
+            devices.append({
+                "kind": "pfet" if "pfet" in model else "nfet",
+                "gate": words[2], "terminals": sorted([words[1], words[3]]), "width": width,
+            })
+    if ports is None:
+        raise CheckError(f"{path} has no subcircuit {cell}")
+    return ports, devices
+
+
+def netlist_width(ports, devices, device):
+    """Width of a device in the extracted netlist; "*" is any net but a port"""
+    total = 0.0
+    wanted = sorted(device["terminals"])
+    for found in devices:
+        if found["kind"] != device["kind"] or found["gate"] != device["gate"]:
+            continue
+        terminals = list(found["terminals"])
+        for name in wanted:
+            if name == "*":
+                inner = [net for net in terminals if net not in ports]
+                if not inner:
+                    break
+                terminals.remove(inner[0])
+            elif name in terminals:
+                terminals.remove(name)
+            else:
+                break
+        else:
+            total += found["width"]
+    return total
 
 
 def net_name(net):
@@ -159,22 +245,33 @@ def centroid(gates, device):
     area = sum(gate["area"] for gate in found)
     x = sum(gate["x"] * gate["area"] for gate in found) / area
     y = sum(gate["y"] * gate["area"] for gate in found) / area
-    return x, y, len(found), area
+    return x, y, len(found), sum(gate["width"] for gate in found)
 
 
-def check(gds, table, cell):
+def check(gds, table, cell, netlist=None):
     limit, pairs = read_pairs(table, cell)
     layout, top = load(gds, cell)
     print(f"centroid: {cell} from {gds}, limit {limit} um")
     gates = extract(layout, top)
     print(f"centroid: {len(gates)} gates")
+    if netlist:
+        ports, devices = read_netlist(netlist, cell)
+        print(f"centroid: {len(devices)} MOSFETs in {netlist}")
     results = []
     for pair in pairs:
         points = []
         for side in ("a", "b"):
             device = pair[side]
-            x, y, count, area = centroid(gates, device)
-            print(f"centroid: {device['name']} has {count} gates, centroid ({x:.3f}, {y:.3f}) um")
+            x, y, count, width = centroid(gates, device)
+            print(f"centroid: {device['name']} has {count} gates, {width:.2f} um wide, "
+                  f"centroid ({x:.3f}, {y:.3f}) um")
+
+            # Compare the width with the extracted netlist's
+            if netlist:
+                extracted = netlist_width(ports, devices, device)
+                if abs(extracted - width) > 0.01 * width:
+                    raise CheckError(f"{device['name']} is {width:.2f} um wide in the GDS but "
+                                     f"{extracted:.2f} um in {netlist}")
             points.append((x, y))
         offset = math.dist(*points)
         results.append((pair["name"], offset))
@@ -187,11 +284,14 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("table", help="TOML table of matched pairs for each cell")
     parser.add_argument("--cell", help="top cell, by default the GDS file's name")
+    parser.add_argument("--netlist", help="extracted SPICE netlist whose device widths must agree")
+    parser.add_argument("--figures-only", action="store_true",
+                        help="exit 0 once measured and leave the verdict to the caller's limit")
     args = parser.parse_args()
     cell = args.cell or args.gds.rsplit("/", 1)[-1].removesuffix(".gds")
 
     try:
-        limit, results = check(args.gds, args.table, cell)
+        limit, results = check(args.gds, args.table, cell, args.netlist)
     except CheckError as error:
         print(f"centroid: ERROR {error}")
         return 2
@@ -200,7 +300,7 @@ def main():
     failed = [name for name, offset in results if offset > limit]
     if failed:
         print(f"centroid: FAIL {' '.join(failed)} beyond {limit} um")
-        return 1
+        return 0 if args.figures_only else 1
     print("centroid: PASS")
     return 0
 

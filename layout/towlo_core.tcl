@@ -170,6 +170,7 @@ proc quad {centre_y kind pitch nf strap_in strap_out dummy_half ring_contact rin
     }
 
     # Tap the four source tracks onto the centre strap
+    # 16 via2 cuts on each track, about 0.05 mA a cut
     foreach row_centre $rows {
         foreach name {source_top source_bottom} {
             lassign $track($name) t0 t1
@@ -220,7 +221,7 @@ pin TAIL m3 -1.7 $tail_bottom 1.7 [expr {$tail_bottom + 0.5}]
 
 # Lay the VDD rail along the PMOS ring and feed it from the source strap
 # The rail is 4 um of met2 (0.85 mA/um with all 3.4 mA from one end) and the
-# strap 3.4 um of met3 (1.0 mA/um), joined by a via2 array of about 60 cuts.
+# strap 3.4 um of met3 (1.0 mA/um), joined by 64 via2 cuts (0.05 mA each).
 set vdd_bottom [expr {$pmos_y + $ring_y - 0.2}]
 rect m2 [expr {-$ring_x - 0.2}] $vdd_bottom [expr {$ring_x + 0.2}] [expr {$vdd_bottom + 4.0}]
 via 1 [expr {-$ring_x + 0.4}] [expr {$vdd_bottom + 0.065}] \

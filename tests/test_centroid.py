@@ -100,12 +100,35 @@ def test_uncrossed_pair_fails_in_either_place(tmp_path, order):
     assert f"FAIL {order} " in result.stdout
 
 
+def test_figures_only_leaves_the_verdict(tmp_path):
+    devices = uncrossed(NMOS_A, NMOS_B) + crossed(PMOS_A, PMOS_B)
+    result = run(draw(tmp_path / "pairs.gds", devices), PAIRS, "--figures-only")
+    assert result.returncode == 0
+    assert figures(result.stdout)["centroid_first_um"] == pytest.approx(2.0, rel=0.01)
+    assert "FAIL first " in result.stdout
+
+
 def test_swapped_gate_nets_are_caught(tmp_path):
     # Interleaved ABAB, as a wrong net table would draw it: 1 um apart
     devices = [(0.0, *NMOS_A), (1.0, *NMOS_B), (2.0, *NMOS_A), (3.0, *NMOS_B)]
     result = run(draw(tmp_path / "pairs.gds", devices + crossed(PMOS_A, PMOS_B)), PAIRS)
     assert result.returncode == 1
     assert figures(result.stdout)["centroid_first_um"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_netlist_widths_agree(tmp_path):
+    gds = draw(tmp_path / "pairs.gds", crossed(NMOS_A, NMOS_B) + crossed(PMOS_A, PMOS_B))
+    result = run(gds, PAIRS, "--netlist", CASES / "centroid_pairs.spice")
+    assert result.returncode == 0
+    assert "NB has 2 gates, 1.00 um wide" not in result.stdout
+    assert "NB has 2 gates, 2.00 um wide" in result.stdout
+
+
+def test_netlist_width_mismatch_fails(tmp_path):
+    gds = draw(tmp_path / "pairs.gds", crossed(NMOS_A, NMOS_B) + crossed(PMOS_A, PMOS_B))
+    result = run(gds, PAIRS, "--netlist", CASES / "centroid_pairs_short.spice")
+    assert result.returncode == 2
+    assert "NB is 2.00 um wide in the GDS but 1.00 um" in result.stdout
 
 
 def test_missing_device_fails(tmp_path):
@@ -122,15 +145,18 @@ def test_missing_cell_fails(tmp_path):
     assert "has no cell pairs" in result.stdout
 
 
-@pytest.mark.parametrize("gds, table", [
-    (CASES / "centroid_garbled_layout.txt", PAIRS),
-    (CASES / "no_such_layout.gds", PAIRS),
-    (None, CASES / "centroid_garbled.toml"),
-    (None, CASES / "no_such_table.toml"),
+@pytest.mark.parametrize("gds, table, netlist", [
+    (CASES / "centroid_garbled_layout.txt", PAIRS, None),
+    (CASES / "no_such_layout.gds", PAIRS, None),
+    (None, CASES / "centroid_garbled.toml", None),
+    (None, CASES / "no_such_table.toml", None),
+    (None, PAIRS, CASES / "no_such_netlist.spice"),
+    (None, PAIRS, CASES / "centroid_pairs.toml"),
 ])
-def test_garbled_or_missing_input_fails(tmp_path, gds, table):
+def test_garbled_or_missing_input_fails(tmp_path, gds, table, netlist):
     if gds is None:
         gds = draw(tmp_path / "pairs.gds", crossed(NMOS_A, NMOS_B) + crossed(PMOS_A, PMOS_B))
-    result = run(gds, table, "--cell", "pairs")
+    extra = ["--netlist", netlist] if netlist else []
+    result = run(gds, table, "--cell", "pairs", *extra)
     assert result.returncode == 2
     assert "ERROR" in result.stdout
