@@ -349,13 +349,16 @@ Kick share measured with TAIL held at 0.3 V
    starts from near VDD in power-down and falls as the tail current rises.
    The bench now loads TAIL from VDD through a resistor that gives about
    0.3 V at 3.4 mA, with the core's extracted tail capacitance (0.42 pF with
-   the tank at VDD to 0.63 pF running at tt, taken as 0.6 pF).
+   the tank at VDD to 0.63 pF running at tt, taken as 0.6 pF). On the
+   extracted mirror the kick share at ff_hot fell from 90.3 % with TAIL held
+   to 86.9 % with TAIL loaded (mirror bench), still above its 85 % floor.
 
 Start-up credited to the KICK edge
    The notes said that the KICK edge steps TP by about 15 mV to start the
-   oscillator. In the wake bench at ss_hot KICK rose 14.8 ns after EN, while
-   the code 7 envelope had reached 90 % at 9.75 ns. The enable edge starts the
-   tank: its common-mode step reaches the differential mode through the kick
-   MIM, which loads TP alone while KICK is low, for a seed of about 0.43 mV
-   1 ns after EN. KICK releases the detector's output clamps, and the notes
-   now say so.
+   oscillator. In the wake bench at ss_hot, with the core, mirror and bank
+   extracted, KICK rises 14.86 ns after EN, while the code 7 envelope has
+   reached 90 % at 9.77 ns. The enable edge starts the tank: its common-mode
+   step reaches the differential mode through the kick MIM, which loads TP
+   alone while KICK is low. The differential voltage reaches 0.09 mV (code 7)
+   and 0.24 mV (code 0) within 1 ns of EN and about 1 to 2 mV within 2 ns.
+   KICK releases the detector's output clamps, and the notes now say so.

@@ -40,20 +40,25 @@ def read_pairs(path, cell):
     try:
         limit = float(block["max_offset_um"])
         pairs = block["pair"]
-        for pair in pairs:
-            for key in ("name", "a", "b"):
-                pair[key]
-            for side in ("a", "b"):
-                device = pair[side]
-                if device["kind"] not in ("nfet", "pfet"):
-                    raise CheckError(f"{path}: {pair['name']} has kind {device['kind']}")
-                device["gate"], device["name"]
-                if len(device["terminals"]) != 2:
-                    raise CheckError(f"{path}: {device['name']} needs two terminals")
     except (KeyError, TypeError, ValueError) as error:
-        raise CheckError(f"{path}: incomplete pair table for {cell} ({error})")
+        raise CheckError(f"{path}: no limit or pairs for {cell} ({error})")
     if not pairs:
         raise CheckError(f"{path} lists no pairs for {cell}")
+
+    # Every pair needs both devices, each with a kind, a gate and two diffusion nets
+    for pair in pairs:
+        missing = [key for key in ("name", "a", "b") if key not in pair]
+        for side in ("a", "b"):
+            device = pair.get(side, {})
+            missing += [f"{side}.{key}" for key in ("name", "kind", "gate", "terminals") if key not in device]
+        if missing:
+            raise CheckError(f"{path}: incomplete pair table for {cell} (no {', '.join(missing)})")
+        for side in ("a", "b"):
+            device = pair[side]
+            if device["kind"] not in ("nfet", "pfet"):
+                raise CheckError(f"{path}: {device['name']} has kind {device['kind']}")
+            if len(device["terminals"]) != 2:
+                raise CheckError(f"{path}: {device['name']} needs two terminals")
     return limit, pairs
 
 
@@ -71,7 +76,13 @@ def load(gds, cell):
 
 
 def extract(layout, top):
-    """Gates, with their nets, from the flattened layout"""
+    """Gates, with their nets, from the flattened layout
+
+    Each gate (poly over diffusion) is named by the net of its poly and the
+    nets of the diffusion on its two sides, traced through contacts and
+    metals to the top cell's labels, so a gate drawn with the wrong net table
+    counts towards the device whose nets it carries, wherever it sits.
+    """
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     l2n.threads = 1
     layer = {name: l2n.make_polygon_layer(layout.layer(*spec), name) for name, spec in LAYERS.items()}

@@ -64,8 +64,9 @@ C {devices/lab_pin.sym} 300 120 0 1 {name=l32 lab=VSS}
 
 T {Kick MIM, 15 fF on TP alone: the designed asymmetry that starts the tank.
 With KICK low it loads only TP, so the common-mode step at the enable edge
-leaves a differential seed of about 0.43 mV 1 ns after EN. KICK rises
-about 15 ns after EN, when the tank already runs, and does not start it.} 420 -160 0 0 0.2 0.2 {}
+leaves a differential seed of a few tenths of a millivolt within 1 ns of EN.
+KICK rises about 15 ns after EN, when the tank already runs, and does not
+start it.} 420 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -60 0 0 {name=CK model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 -90 0 0 {name=l33 lab=KICK}
 C {devices/lab_pin.sym} 460 -30 0 0 {name=l34 lab=TP}
