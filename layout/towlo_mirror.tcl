@@ -131,6 +131,8 @@ set switch_ring_y 5.4
 set switch_half [expr {17 * $switch_pitch + 0.145}]
 
 # Met2 tracks over the mirror row
+# A DT track carries at most about 0.3 mA, from a row end to its nearest
+# DT column.
 set track(IBIAS) {-0.5 0.5}
 set track(VSS_top) {1.2 3.6}
 set track(VSS_bottom) {-3.6 -1.2}
