@@ -75,13 +75,10 @@ def load(gds, cell):
     return layout, top
 
 
-def extract(layout, top):
-    """Gates, with their nets, from the flattened layout
+def connect(layout, top):
+    """Nets of the flattened layout through contacts and metals, named by labels
 
-    Each gate (poly over diffusion) is named by the net of its poly and the
-    nets of the diffusion on its two sides, traced through contacts and
-    metals to the top cell's labels, so a gate drawn with the wrong net table
-    counts towards the device whose nets it carries, wherever it sits.
+    Taps join only through their own contacts, never through the substrate.
     """
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     l2n.threads = 1
@@ -120,6 +117,18 @@ def extract(layout, top):
     for name in LABELS:
         l2n.connect(layer[name], label[name])
     l2n.extract_netlist()
+    return l2n, layer, gate, source_drain
+
+
+def extract(layout, top):
+    """Gates, with their nets, from the flattened layout
+
+    Each gate (poly over diffusion) is named by the net of its poly and the
+    nets of the diffusion on its two sides, traced through contacts and
+    metals to the top cell's labels, so a gate drawn with the wrong net table
+    counts towards the device whose nets it carries, wherever it sits.
+    """
+    l2n, layer, gate, source_drain = connect(layout, top)
 
     # Name each gate's net and the nets on both sides of it
     dbu = layout.dbu
