@@ -300,8 +300,9 @@ Tail switch ring tied to VSS only through the substrate
    p+ tap into the substrate node. It was found by reading the layout with
    a connectivity of metals, contacts and taps in which no substrate joins
    them, where the switch ring came out as a net of its own. A met1 bridge now
-   joins the two rings, and with the same reading every ring and tap of the
-   core and the mirror lands on its supply's labelled net.
+   joins the two rings. The same reading is now a row of the core and of the
+   mirror (taps bench), under which every ring and tap lands on its own
+   supply, and the missing bridge is a planted fault that fails it.
 
 Tail current through a 0.6 um met1 rail
    All 3.4 mA of the tail left the mirror through the ring's 0.4 um met1 side
