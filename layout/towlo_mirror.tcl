@@ -85,7 +85,7 @@ set logic_nmos {
     MEN nfet_01v8 0.5 0.15 VSS ENB EN
     ME2N nfet_01v8 1 0.15 VSS EN2 ENB
     ME3N nfet_01v8 3 0.15 VSS ENB3 EN2
-    ME4N nfet_01v8 8 0.15 VSS SWG ENB3
+    ME4N nfet_01v8 0.42 1 VSS SWG ENB3
     MPD nfet_01v8 1 0.15 VSS NB ENB
     MPASSN nfet_01v8_lvt 4 0.15 IBIAS NB EN2
     MKN nfet_01v8 0.42 1 VSS KS SWG

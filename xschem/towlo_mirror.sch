@@ -56,7 +56,10 @@ C {devices/lab_pin.sym} 220 -160 0 1 {name=l21 lab=NB}
 C {devices/lab_pin.sym} 180 -130 0 0 {name=l22 lab=ENB}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 220 -130 0 1 {name=l24 lab=VSS}
-T {Enable chain, tapered by three to the tail switch's 0.5 pF gate} 450 -470 0 0 0.2 0.2 {}
+T {Enable chain, tapered by three to the tail switch's 0.5 pF gate.
+ME4N is long and narrow (about 0.1 mA at ff) so that the switch turns the
+tail off over about 5 ns: the tank's swing then decays before its common
+mode returns to VDD, and no tank node overshoots the supply at power-down.} 450 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -380 0 0 {name=MEP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -410 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 480 -380 0 0 {name=l26 lab=EN}
@@ -92,7 +95,7 @@ C {devices/lab_pin.sym} 970 -410 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 930 -380 0 0 {name=l50 lab=ENB3}
 C {devices/lab_pin.sym} 970 -350 0 1 {name=l51 lab=SWG}
 C {devices/lab_pin.sym} 970 -380 0 1 {name=l52 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 950 -300 0 0 {name=ME4N L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 950 -300 0 0 {name=ME4N L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 970 -330 0 1 {name=l53 lab=SWG}
 C {devices/lab_pin.sym} 930 -300 0 0 {name=l54 lab=ENB3}
 C {devices/lab_pin.sym} 970 -270 0 1 {name=l55 lab=VSS}
