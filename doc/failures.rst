@@ -363,3 +363,34 @@ Start-up credited to the KICK edge
    alone while KICK is low. The differential voltage reaches 0.09 mV (code 7)
    and 0.24 mV (code 0) within 1 ns of EN and about 1 to 2 mV within 2 ns.
    KICK releases the detector's output clamps, and the notes now say so.
+
+Stress figure blind to the enable edges
+   The stress bench took its maximum over 100 to 115 ns, after the wake had
+   settled, and EN only rose. Run from t = 0 through EN rising, falling and
+   rising again and a code step, with bulk terms, it read 2.335 V at ff_hot
+   (stress bench, core, mirror and bank extracted): gate-to-bulk of the bank's
+   bias switch MB4U at the 0 to 7 code step, and 2.30 V on every on cell's
+   switch and pull-downs after the wake, when the wake charge pulled the
+   switch ends to -0.546 V. The bank's repair is in its own entries. The
+   bench now covers both edges, both code steps and all six terminal pairs.
+
+Tank overshoot at power-down
+   When EN fell, the tail's drain switch turned off within 0.5 ns, the tank's
+   common mode rose to VDD while its swing was still full, and TP reached
+   2.061 V at ff_hot, code 0 (probe deck with the stress bench's circuit, core,
+   mirror and bank extracted). ME4N, which turns the switch off, is now
+   0.42 by 1 um, so the switch's gate falls over about 5 ns and the swing
+   decays before the common mode returns to VDD: TP then peaks at 1.987 V
+   after the edge against 1.980 V while running.
+
+Tank above the supply at the fast corners
+   At ff, the tank is voltage-limited: a 3.4 mA tail into the code 0 tank
+   would swing it well beyond the rails, and the PMOS pair conducts in
+   reverse at each peak, so TP runs 0.1 mV above VDD at ff_hot and 71 mV
+   above it at ff, 1.98 V and -40 C, code 0 (probe deck, extracted). Every
+   NMOS whose gate or drain is on the tank then sees that peak to its bulk.
+   A resistor between VDD and the PMOS pair's sources was tried in a probe
+   deck (ideal resistor, 10, 20 and 30 ohm): at ff and -40 C, code 0, the
+   peak fell only from 2.051 to 2.039, 2.026 and 2.006 V, because the swing
+   grew as the common mode fell, while at ss_cold the tail lost 30 to 80 mV
+   of its headroom. It was not taken.
