@@ -1,18 +1,22 @@
-Towlo detector bench: codes 0, 3 and 7 from the enable edge
+Towlo detector bench: codes 7, 3 and 0 stepped from one enable edge
 
 .include spice/towlo_front.spice
 .include spice/towlo_div16.spice
 
-.param code=3
+* Code steps. The tank's amplitude rises from code 7 to 3 to 0, so after
+* each step the pins charge upward through the followers. Each code is read
+* over the 10 ns before the next step, and code 0 over the run's last 10 ns.
+.param first_step=105n second_step=165n
+
 vdd vdd 0 {vdd}
 ibias 0 ibias 100u
 
 * enable and code pins through 1 kohm
 ven en_drive 0 pwl(0 0 2n 0 2.1n {vdd})
 ren en_drive en 1k
-vcode0 code0_drive 0 {vdd*(code-2*floor(code/2))}
-vcode1 code1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vcode2 code2_drive 0 {vdd*floor(code/4)}
+vcode0 code0_drive 0 pwl(0 {vdd} {second_step} {vdd} {second_step+1e-10} 0)
+vcode1 code1_drive 0 pwl(0 {vdd} {second_step} {vdd} {second_step+1e-10} 0)
+vcode2 code2_drive 0 pwl(0 {vdd} {first_step} {vdd} {first_step+1e-10} 0)
 rcode0 code0_drive code0 1k
 rcode1 code1_drive code1 1k
 rcode2 code2_drive code2 1k
@@ -29,20 +33,63 @@ rdetp vdetp 0 1meg
 cdetn vdetn 0 10p
 rdetn vdetn 0 1meg
 
-* A 10 ps step moved no reading at tt by more than 0.02 % against 5 ps
 .control
-foreach step 0 3 7
-  alterparam code = $step
-  reset
-  save tp tn vdetp vdetn
-  tran 10p 200n 0 10p
-  let vdiff = v(tp) - v(tn)
-  meas tran swing pp vdiff from=185n to=200n
-  meas tran detp avg v(vdetp) from=185n to=200n
-  meas tran detn avg v(vdetn) from=185n to=200n
-  let amplitude = swing / 2
-  echo "det_point code=$step amp_v=$&amplitude vdetp=$&detp vdetn=$&detn"
-  destroy all
+set num_threads=1
+save tp tn vdetp vdetn vdd code0 code2
+tran 20p 225n 0 20p
+if length(time) < 100
+  echo "det: transient failed"
+  quit 1
+end
+
+* Fit a parabola through each sample and its two neighbours
+* A 20 ps step gives about 20 samples a cycle, where the largest sample reads
+* up to 1.2 % under the peak. The vertex of the parabola reads within 0.03 %.
+let vdiff = v(tp) - v(tn)
+let n = length(time)
+let before = vdiff[0,n-3]
+let middle = vdiff[1,n-2]
+let after = vdiff[2,n-1]
+let t_before = time[0,n-3]
+let t_middle = time[1,n-2]
+let t_after = time[2,n-1]
+let slope_before = (middle - before) / (t_middle - t_before)
+let slope_after = (after - middle) / (t_after - t_middle)
+let curvature = (slope_after - slope_before) / (t_after - t_before)
+let slope = slope_before + curvature * (t_middle - t_before)
+let vertex = middle - slope * slope / (4 * curvature + (curvature eq 0))
+let tops = (middle ge before) and (middle gt after)
+let bottoms = (middle le before) and (middle lt after)
+
+* Take each code's window from the code pins
+let half = v(vdd) / 2
+meas tran first_step when v(code2)=half fall=1
+meas tran second_step when v(code0)=half fall=1
+let ends = vector(3)
+let ends[0] = first_step
+let ends[1] = second_step
+let ends[2] = time[n-1]
+set codes = ( 7 3 0 )
+
+* Read each code
+let k = 0
+foreach code $codes
+  let to = ends[k]
+  let from = to - 10n
+  let inside = (t_middle ge from) and (t_middle le to)
+  let peaks = mean(inside and tops)
+  let troughs = mean(inside and bottoms)
+  if peaks = 0 or troughs = 0
+    echo "det: no tank cycles before $&to s"
+    quit 1
+  end
+  let high = mean((inside and tops) * vertex) / peaks
+  let low = mean((inside and bottoms) * vertex) / troughs
+  let amplitude = (high - low) / 2
+  meas tran detp avg v(vdetp) from=$&from to=$&to
+  meas tran detn avg v(vdetn) from=$&from to=$&to
+  echo "det_point code=$code amp_v=$&amplitude vdetp=$&detp vdetn=$&detn"
+  let k = k + 1
 end
 .endc
 .end

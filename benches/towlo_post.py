@@ -14,9 +14,11 @@ TARGET_HZ = 2.40e9
 MIN_AMPLITUDE_V = 0.1
 SETTLED_FRACTION = 0.01
 
-# Detector scale, fixed once from the det bench at tt, code 3 (schematic:
-# amplitude 1.2215 V over 0.5536 V of VDETP - VDETN) and never trimmed per part
-DETECTOR_SCALE = 2.207
+# Detector scale, fixed once from `signoff sim signoff/towlo.toml det --corner
+# tt` (core, mirror and bank extracted, detector schematic) and never trimmed
+# per part. It centres codes 7 and 0 there: 1.0367 V over 0.3776 V and
+# 1.2390 V over 0.4801 V of VDETP - VDETN, so K = 2 / (0.3642 + 0.3875).
+DETECTOR_SCALE = 2.661
 
 
 class MeasurementError(Exception):
