@@ -6,7 +6,7 @@ Towlo detector bench: codes 7, 3 and 0 stepped from one enable edge
 * Code steps. The tank's amplitude rises from code 7 to 3 to 0, so after
 * each step the pins charge upward through the followers. Each code is read
 * over the 10 ns before the next step, and code 0 over the run's last 10 ns.
-.param first_step=105n second_step=165n
+.param first_step=110n second_step=190n
 
 vdd vdd 0 {vdd}
 ibias 0 ibias 100u
@@ -36,7 +36,11 @@ rdetn vdetn 0 1meg
 .control
 set num_threads=1
 save tp tn vdetp vdetn vdd code0 code2
-tran 20p 225n 0 20p
+
+* Run from the enable edge
+* Against a 10 ps step, 20 ps reads VDETP - VDETN over the amplitude 0.2 to
+* 0.3 % higher at tt, alike for every code within 0.1 %, so K takes it up.
+tran 20p 270n 0 20p
 if length(time) < 100
   echo "det: transient failed"
   quit 1
@@ -79,15 +83,21 @@ foreach code $codes
   let inside = (t_middle ge from) and (t_middle le to)
   let peaks = mean(inside and tops)
   let troughs = mean(inside and bottoms)
-  if peaks = 0 or troughs = 0
+  if peaks eq 0 or troughs eq 0
     echo "det: no tank cycles before $&to s"
     quit 1
   end
   let high = mean((inside and tops) * vertex) / peaks
   let low = mean((inside and bottoms) * vertex) / troughs
   let amplitude = (high - low) / 2
+  let detp = -1
+  let detn = -1
   meas tran detp avg v(vdetp) from=$&from to=$&to
   meas tran detn avg v(vdetn) from=$&from to=$&to
+  if detp lt 0 or detn lt 0
+    echo "det: no pin reading for code $code"
+    quit 1
+  end
   echo "det_point code=$code amp_v=$&amplitude vdetp=$&detp vdetn=$&detn"
   let k = k + 1
 end
