@@ -289,3 +289,49 @@ Negative inductance
 Resistor reference temperature
    ngspice ignores ``tref`` on a resistor model, so the coil's own model
    sets ``tnom = 30`` to match the kit's metal resistors.
+
+Detector with a matched replica
+-------------------------------
+
+Matched replica read 16 % low at ss_hot
+   The replica was made two copies of the followers (24 um in 6 fingers,
+   L = 0.15, each pair over a 5.6 um sink of about 23 uA), and K was fixed
+   at 2.654 from tt. The det bench then read -15.6 % at ss_hot, code 7, and
+   +7.9 % at ss_cold, code 0 (det bench under ``signoff sim`` at each
+   corner, core, mirror and bank extracted). VDETP - VDETN over the
+   amplitude runs from 0.317 there to 0.407 at ss_cold, code 0, a spread
+   of 28 %, and no single K holds both ends within 10 %. The followers
+   deliver the sinks' current in short bursts at the peaks, which costs
+   about n U_T ln sqrt(2 pi a / n U_T) below the peak, and their sources
+   sit higher than the replica's, so their threshold is higher. The loss
+   is nearly constant (half the amplitude less VDETP - VDETN is 0.13 to
+   0.15 V at every corner and code), while K can absorb
+   only a loss in proportion to the amplitude, and ss_hot has the smallest
+   amplitude (0.81 V peak at code 7) and the largest U_T. The tank adds its
+   own share: at ss_hot the top of TP stands 0.394 V above the mean common
+   mode at code 7, against 0.405 V for half the differential peak, and
+   0.555 V against 0.537 V at code 0. In a detector-only deck with sine
+   drive, followers and replica of 48 or 96 um, an L of 0.3 or 0.5 um, or
+   half the sink current each moved the ss_hot reading against tt by less
+   than 0.5 %. The row is open.
+
+Detector mismatch window set by the sign of the worst code
+   With K centred on codes 7 and 0 at tt, those codes read -3.2 % and
+   +3.4 % on average over 20 mismatch samples, and each sample's figure
+   (its worst code, with its sign) fell on one or the other. The 3 sigma
+   window of the 20 figures came to -11.3 % to +12.1 %, although each code
+   alone moved by 0.56 to 0.69 % (one sigma) with the matched replica (det
+   bench at tt with 20 samples, core, mirror and bank extracted). With K
+   taken from code 0 instead, every code reads low, and the window is
+   -8.3 % to -4.3 %. The figure is open.
+
+Stepped detector bench read 1.5 % low at ss_hot
+   The det bench first stepped the code 60 ns apart (code 7 read up to
+   105 ns, code 3 up to 165 ns, code 0 up to 225 ns). At ss_hot it read
+   VDETP - VDETN over the amplitude 1.3 % and 1.5 % lower for codes 3 and 0
+   than separate 200 ns runs from their own enable edges at a 10 ps step,
+   against 0.35 % at tt. After a step, the pins end their approach with a
+   time constant of C n U_T / I (about 16 ns at ss_hot), and the tank's
+   amplitude still drifts. The steps are now 80 ns apart (code 7 read up to
+   110 ns, code 3 up to 190 ns, code 0 up to 270 ns), and the two benches
+   then agree within 0.54 % at ss_hot and 0.11 % at tt.
