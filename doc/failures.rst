@@ -296,7 +296,7 @@ Detector with a matched replica
 Matched replica read 16 % low at ss_hot
    The replica was made two copies of the followers (24 um in 6 fingers,
    L = 0.15, each pair over a 5.6 um sink of about 23 uA), and K was fixed
-   at 2.654 from tt. The det bench then read -15.6 % at ss_hot, code 7, and
+   at 2.654 from tt. The det bench then read -15.8 % at ss_hot, code 7, and
    +7.9 % at ss_cold, code 0 (det bench under ``signoff sim`` at each
    corner, core, mirror and bank extracted). VDETP - VDETN over the
    amplitude runs from 0.317 there to 0.407 at ss_cold, code 0, a spread

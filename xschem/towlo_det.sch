@@ -55,7 +55,7 @@ specific current (2 n mu Cox U_T^2 W / L, 3.4 uA/um), so the replica
 sits in weak inversion and the followers nearly so at their peaks.
 Pelgrom: 5.46 mV um / sqrt(24 x 0.15) = 2.9 mV per device, about
 0.7 % of the 0.43 V reading at tt for the four devices together. The
-det bench's 20 samples at tt give 0.57 to 0.71 % (one sigma, per code).
+det bench's 20 samples at tt give 0.56 to 0.69 % (one sigma, per code).
 Wider followers would load the tank and gain little there.} -300 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 40 0 0 {name=MF1 L=0.15 W=24 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -180 10 0 1 {name=l21 lab=VDH}
