@@ -106,8 +106,8 @@ C {devices/lab_pin.sym} 900 70 0 0 {name=l44 lab=VSS}
 
 T {Sinks from NB at L = 1 for matching, the same 5.6 um under the
 followers and the replica: 100 uA x (5.6 / 1) / (16.8 / 0.5) = 17 uA,
-23 uA as simulated at tt because their drains sit 0.4 to 0.5 V above
-the diode's. 23 uA sets the pins' last approach, C n U_T / I =
+about 23 uA each as simulated at tt, since L = 1 against the diode's
+0.5 does not scale exactly. 23 uA sets the pins' last approach, C n U_T / I =
 10 pF x 36 mV / 23 uA = 16 ns, and the block's 48 uA stays under
 its 60 uA budget. Draw them side by side, interleaved.} -300 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 260 0 0 {name=MSP L=1 W=5.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
