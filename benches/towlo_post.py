@@ -14,9 +14,11 @@ TARGET_HZ = 2.40e9
 MIN_AMPLITUDE_V = 0.1
 SETTLED_FRACTION = 0.01
 
-# Detector scale, fixed once from the det bench at tt, code 3 (schematic:
-# amplitude 1.2215 V over 0.5536 V of VDETP - VDETN) and never trimmed per part
-DETECTOR_SCALE = 2.207
+# Detector scale, fixed once from `signoff sim signoff/towlo.toml det --corner
+# tt` (core, mirror and bank extracted, detector schematic) and never trimmed
+# per part. It centres codes 7 and 0 there: 0.3776 V of VDETP - VDETN at
+# 1.0367 V and 0.4827 V at 1.2397 V, so K = 2 / (0.3642 + 0.3894).
+DETECTOR_SCALE = 2.654
 
 
 class MeasurementError(Exception):
