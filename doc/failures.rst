@@ -394,6 +394,7 @@ Tank above the supply at the fast corners
    peak fell only from 2.051 to 2.039, 2.026 and 2.006 V, because the swing
    grew as the common mode fell, while at ss_cold the tail lost 30 to 80 mV
    of its headroom. It was not taken.
+
 Detector with a matched replica
 -------------------------------
 
