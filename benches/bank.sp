@@ -2,6 +2,8 @@ Towlo bank bench: differential capacitance and Q at 2.4 GHz, every code
 
 .param code=0
 .param cm={0.55*vdd}
+.param drive_p=0.5
+.param drive_n=0.5
 vdd vdd 0 {vdd}
 
 * enable and code pins through 1 kohm
@@ -15,8 +17,8 @@ rcode1 code1_drive code1 1k
 rcode2 code2_drive code2 1k
 
 * tank sides at the common mode, driven 1 V differential
-vtp tp 0 dc {cm} ac 0.5
-vtn tn 0 dc {cm} ac 0.5 180
+vtp tp 0 dc {cm} ac {drive_p}
+vtn tn 0 dc {cm} ac {drive_n} 180
 
 xbank vdd 0 en tp tn code0 code1 code2 towlo_bank
 
@@ -38,6 +40,35 @@ foreach step 0 1 2 3 4 5 6 7
   let cond_us[$step] = g_us
   destroy all
 end
+
+* Each side alone, the other held at AC ground: the load that TP and TN carry
+let side_diff = vector(3)
+let side_tp = vector(3)
+let k = 0
+foreach step 0 3 7
+  alterparam code = $step
+  alterparam drive_p = 1
+  alterparam drive_n = 0
+  reset
+  ac lin 1 2.4e9 2.4e9
+  let side_tp[k] = imag(-i(vtp) / v(tp)) / (2 * pi * freq_hz) * 1e15
+  destroy all
+  alterparam drive_p = 0
+  alterparam drive_n = 1
+  reset
+  ac lin 1 2.4e9 2.4e9
+  let c_tn = imag(-i(vtn) / v(tn)) / (2 * pi * freq_hz) * 1e15
+  let c_tp = side_tp[k]
+  let diff_pct = 100 * abs(c_tp - c_tn) / ((c_tp + c_tn) / 2)
+  echo "bank_side code=$step tp_ff=$&c_tp tn_ff=$&c_tn diff_pct=$&diff_pct"
+  let side_diff[k] = diff_pct
+  let k = k + 1
+  destroy all
+end
+alterparam drive_p = 0.5
+alterparam drive_n = 0.5
+let side_worst = vecmax(side_diff)
+echo "bank_side_diff_pct = $&side_worst"
 
 * Smallest and largest step, and the Q of the code-7 bank and of its last unit
 let lsb = cap_ff[1] - cap_ff[0]

@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 UNIT_MIM_UM = 12.6       # 2 x 327 fF in series less the off switch: about 137 fF differential step
-SWITCH_W_UM = 80.0       # 11 ohm on at tt (900 ohm um), so an on cell has Q near 40 at 2.4 GHz
-SWITCH_FINGERS = 10
+SWITCH_W_UM = 79.75      # 11 ohm on at tt (900 ohm um), so an on cell has Q near 40 at 2.4 GHz
+SWITCH_FINGERS = 11      # odd, so A and B get six strips each and one outer strip each
 PULL_W_UM = 4.0          # about 300 ohm at ss_cold: takes A or B (0.37 pF) from CM to VL in 0.4 ns
 BIAS_R_L_UM = 20.0       # about 18 kohm of res_high_po, loads the off node lightly
 COMMON_R_L_UM = 40.0     # about 36 kohm from each tank side to the common-mode tap
@@ -17,13 +17,13 @@ CELLS = 7
 # only adds cells or only removes them. Each entry gives the gate that makes
 # the unit's off level X<u> from the code pins.
 DECODER = [
-    ("nor3", ["CODE0", "CODE1", "CODE2"]),
-    ("nor2", ["CODE1", "CODE2"]),
-    ("aoi21", ["CODE0", "CODE1", "CODE2"]),
-    ("inv", ["CODE2"]),
-    ("oai21", ["CODE0", "CODE1", "CODE2"]),
-    ("nand2", ["CODE1", "CODE2"]),
-    ("nand3", ["CODE0", "CODE1", "CODE2"]),
+    ("nor3", ["C0", "C1", "C2"]),
+    ("nor2", ["C1", "C2"]),
+    ("aoi21", ["C0", "C1", "C2"]),
+    ("inv", ["C2"]),
+    ("oai21", ["C0", "C1", "C2"]),
+    ("nand2", ["C1", "C2"]),
+    ("nand3", ["C0", "C1", "C2"]),
 ]
 
 LOGIC_N_W = 0.5
@@ -35,6 +35,12 @@ LOW_R3_L_UM = 37.0       # about 34 kohm: with Z 0.2 V below VR, MLF runs near t
 FOLLOW_W_UM = 4.0        # replica and follower, L 0.5 for matching
 SINK_W_UM = 20.0         # sinks about 5 mA at 0.3 V, the charge of seven units turning on
 SINK_FINGERS = 4
+DELAY_R_L_UM = 40.0      # about 37 kohm into about 0.11 pF: ENL rises 3 to 5 ns after EN
+DELAY_CAP_W_UM = 2.0     # nfet gate as a capacitor, 2 x 6 um near 8.5 fF/um2, low enough for one logic row
+DELAY_CAP_L_UM = 6.0
+HOLD_P_L = 3.0           # 0.42 um pfet, 3 to 10 uA: XD rises 4 ns (ff_hot) to 13 ns (ss_cold) after X
+HOLD_CAP_UM = 2.0
+SINK_L_UM = 1.0          # MB<u>K at MLR's V_GS: 28 uA x (0.21 / 8), about 0.7 uA, holds GB off the supply        # nfet gate as a capacitor on XD, about 35 fF
 
 lines = []
 label_count = 0
@@ -153,12 +159,42 @@ def main(out_path):
     for unit, (kind, inputs) in enumerate(DECODER):
         x = -300 + 400 * unit
         gate(kind, unit, inputs, x, -560)
-        pmos(f"MG{unit}P", x, -380, f"G{unit}", f"X{unit}", "VDD")
-        nmos(f"MG{unit}N", x, -300, f"G{unit}", f"X{unit}", "VSS")
-        nmos(f"MB{unit}U", x + 160, -380, "CM", f"X{unit}", f"GB{unit}")
-        nmos(f"MB{unit}N", x + 160, -300, f"GB{unit}", f"G{unit}", "VL")
-    text(-300, -230, "GB pull-up: nfet_01v8 from CM with VDD on its gate. A pfet from CM leaks from the\n"
-                     "tank in power-down, where CM is at VDD and its gate too.")
+        pmos(f"MG{unit}P", x, -380, f"GE{unit}", f"X{unit}", "VDD")
+        nmos(f"MG{unit}N", x, -300, f"GE{unit}", f"X{unit}", "VSS")
+        mos("nfet_01v8_lvt", f"MB{unit}U", x + 160, -380, 0.5, 0.5, "VDD", f"X{unit}", f"GB{unit}", "VSS")
+        mos("nfet_01v8", f"MB{unit}K", x + 240, -380, 0.42, SINK_L_UM, f"GB{unit}", "VR", "VL", "VSS")
+        nmos(f"MB{unit}N", x + 160, -300, f"GB{unit}", f"GE{unit}", "VL")
+        mos("pfet_01v8", f"MK{unit}P", x + 80, -460, 0.42, HOLD_P_L, f"XD{unit}", f"GE{unit}", "VDD", "VDD")
+        nmos(f"MK{unit}N", x + 80, -380, f"XD{unit}", f"GE{unit}", "VSS")
+        mos("nfet_01v8", f"CK{unit}", x + 80, -300, HOLD_CAP_UM, HOLD_CAP_UM, "VSS", f"XD{unit}", "VSS", "VSS")
+        pmos(f"MH{unit}P0", x + 240, -460, f"G{unit}", f"X{unit}", "VDD")
+        pmos(f"MH{unit}P1", x + 320, -460, f"G{unit}", f"XD{unit}", "VDD")
+        nmos(f"MH{unit}N0", x + 240, -300, f"G{unit}", f"X{unit}", f"XH{unit}")
+        nmos(f"MH{unit}N1", x + 320, -300, f"XH{unit}", f"XD{unit}", "VSS")
+    text(-300, -230, "GB pull-ups: MB<u>U from CM holds the off level, and MB<u>F from VDD brings GB up within a\n"
+                     "nanosecond, since the tap alone (18 kohm) would need about 100 ns to lift seven units' ends.\n"
+                     "Turn-off order: GE falls with X and releases the pull-downs, while G, a NAND of X and its\n"
+                     "slow copy XD, holds the switch on until the ends have left VL. Opened at VL, the ends\n"
+                     "would swing about 0.45 V below VSS with the tank.")
+
+    # enable delay and gated code
+    text(-300, -1300, "Every unit stays off until ENL, which rises 4 to 6 ns after EN and falls with it. The tank's\n"
+                      "common mode falls from VDD to its running level within about 1 ns of EN, so no on\n"
+                      "unit's ends are pulled below VSS through its MIMs. The code pins reach the decoder as C0 to C2.")
+    resistor("RE", -220, -1200, "ENB", "ED", DELAY_R_L_UM)
+    mos("nfet_01v8", "CE", -140, -1200, DELAY_CAP_W_UM, DELAY_CAP_L_UM, "VSS", "ED", "VSS", "VSS")
+    pmos("ME1P0", -60, -1280, "ENP", "ENB", "VDD")
+    pmos("ME1P1", 20, -1280, "ENL", "ED", "ENP")
+    nmos("ME1N0", -60, -1200, "ENL", "ENB", "VSS")
+    nmos("ME1N1", 20, -1200, "ENL", "ED", "VSS")
+    for bit in range(3):
+        x = 120 + 240 * bit
+        pmos(f"MC{bit}P0", x, -1280, f"CB{bit}", f"CODE{bit}", "VDD")
+        pmos(f"MC{bit}P1", x + 80, -1280, f"CB{bit}", "ENL", "VDD")
+        nmos(f"MC{bit}N0", x, -1200, f"CB{bit}", f"CODE{bit}", f"CN{bit}")
+        nmos(f"MC{bit}N1", x + 80, -1200, f"CN{bit}", "ENL", "VSS")
+        pmos(f"MC{bit}P2", x + 160, -1280, f"C{bit}", f"CB{bit}", "VDD")
+        nmos(f"MC{bit}N2", x + 160, -1200, f"C{bit}", f"CB{bit}", "VSS")
 
     # low level of the on state, off while EN is low
     text(-300, -1100, "VL: about 0.1 V while EN is high, so that the tank's common-mode ripple on an on cell's\n"
@@ -176,12 +212,6 @@ def main(out_path):
     mos("nfet_01v8", "MLK", 520, -900, SINK_W_UM, 0.15, "VL", "Z", "VSS", "VSS", nf=SINK_FINGERS)
     nmos("MLD", 620, -900, "VL", "ENB", "VSS")
 
-    # common-mode tap of the tank
-    text(-300, -170, f"CM tap: {COMMON_R_L_UM} um of res_high_po from each side, about 72 kohm across the tank.\n"
-                     "CM draws no DC current in any state, so power-down needs no enable here.")
-    resistor("RCP", -300, -100, "TP", "CM", COMMON_R_L_UM)
-    resistor("RCN", -140, -100, "TN", "CM", COMMON_R_L_UM)
-
     # unit cells: MIM, switch, MIM, with the switch ends biased to GB
     # Both MIMs have the top plate on the tank, so TP and TN see the same load.
     text(-300, -20, f"Unit cell: {UNIT_MIM_UM} um MIM on each side of a {SWITCH_W_UM} um nfet_01v8 switch "
@@ -196,8 +226,8 @@ def main(out_path):
         mim(f"CB{unit}", x, 260, "TN", b)
         resistor(f"RA{unit}", x + 160, 100, a, f"GB{unit}", BIAS_R_L_UM)
         resistor(f"RB{unit}", x + 160, 220, b, f"GB{unit}", BIAS_R_L_UM)
-        mos("nfet_01v8", f"MLA{unit}", x + 240, 100, PULL_W_UM, 0.15, a, f"G{unit}", "VL", "VSS")
-        mos("nfet_01v8", f"MLB{unit}", x + 240, 220, PULL_W_UM, 0.15, b, f"G{unit}", "VL", "VSS")
+        mos("nfet_01v8", f"MLA{unit}", x + 240, 100, PULL_W_UM, 0.15, a, f"GE{unit}", "VL", "VSS")
+        mos("nfet_01v8", f"MLB{unit}", x + 240, 220, PULL_W_UM, 0.15, b, f"GE{unit}", "VL", "VSS")
 
     # fixed part of the tank capacitance
     text(-300, 400, f"Fixed MIM across the tank, two {FIXED_MIM_UM} um squares in antiparallel so that each side\n"
