@@ -7,15 +7,14 @@ from pathlib import Path
 UNIT_MIM_UM = 12.6       # 2 x 327 fF in series less the off switch: about 137 fF differential step
 SWITCH_W_UM = 79.75      # 11 ohm on at tt (900 ohm um), so an on cell has Q near 40 at 2.4 GHz
 SWITCH_FINGERS = 11      # odd, so A and B get six strips each and one outer strip each
-PULL_W_UM = 4.0          # about 300 ohm at ss_cold: takes A or B (0.37 pF) from CM to VL in 0.4 ns
+PULL_W_UM = 4.0          # about 300 ohm at ss_cold: takes A or B (0.37 pF) from the off level to VL in 0.4 ns
 BIAS_R_L_UM = 20.0       # about 18 kohm of res_high_po, loads the off node lightly
-COMMON_R_L_UM = 40.0     # about 36 kohm from each tank side to the common-mode tap
-FIXED_MIM_UM = 12.9      # each of two, about 0.69 pF together: 2.40 GHz near code 3.3 at tt, bank and core extracted
+FIXED_MIM_UM = 13.2      # each of two, about 0.72 pF together: 2.40 GHz near code 3.4 at tt extracted, 3.9 without the MIM overlap term
 CELLS = 7
 
 # Thermometer decoder: unit u is on when the code exceeds u, so a code step
 # only adds cells or only removes them. Each entry gives the gate that makes
-# the unit's off level X<u> from the code pins.
+# the unit's off level X<u> from the gated code C0 to C2.
 DECODER = [
     ("nor3", ["C0", "C1", "C2"]),
     ("nor2", ["C1", "C2"]),
@@ -39,8 +38,8 @@ DELAY_R_L_UM = 40.0      # about 37 kohm into about 0.11 pF: ENL rises 3 to 5 ns
 DELAY_CAP_W_UM = 2.0     # nfet gate as a capacitor, 2 x 6 um near 8.5 fF/um2, low enough for one logic row
 DELAY_CAP_L_UM = 6.0
 HOLD_P_L = 3.0           # 0.42 um pfet, 3 to 10 uA: XD rises 4 ns (ff_hot) to 13 ns (ss_cold) after X
-HOLD_CAP_UM = 2.0
-SINK_L_UM = 1.0          # MB<u>K at MLR's V_GS: 28 uA x (0.21 / 8), about 0.7 uA, holds GB off the supply        # nfet gate as a capacitor on XD, about 35 fF
+HOLD_CAP_UM = 2.0        # nfet gate as a capacitor on XD, about 35 fF
+SINK_L_UM = 1.0          # MB<u>K at MLR's V_GS: 28 uA x (0.42 / 8), about 1.5 uA, keeps GB off the supply
 
 lines = []
 label_count = 0
@@ -97,7 +96,7 @@ def text(x, y, body, size=0.2):
 
 
 def gate(kind, unit, inputs, x, y):
-    """Static CMOS gate from the code pins to X<unit>."""
+    """Static CMOS gate from the gated code to X<unit>."""
     out = f"X{unit}"
     n, p = f"MD{unit}N", f"MD{unit}P"
     if kind == "inv":
@@ -154,8 +153,8 @@ def main(out_path):
     # decoder and drivers, one column per unit
     text(-300, -640, "Thermometer decoder: unit u is on when the code exceeds u. A step therefore only adds\n"
                      "or only removes units, and the frequency moves one way. Static, W minimum, L 0.5 um.\n"
-                     "G is the switch's gate. GB biases the switch's ends: VL when on, the tank's common\n"
-                     "mode (tap CM) when off, so an off switch never sees the supply plus the swing.")
+                     "G is the switch's gate and GE its pull-downs' gate. GB biases the switch's ends: VL when\n"
+                     "on, VDD less an lvt threshold when off, so an off switch never sees the supply plus the swing.")
     for unit, (kind, inputs) in enumerate(DECODER):
         x = -300 + 400 * unit
         gate(kind, unit, inputs, x, -560)
@@ -171,14 +170,15 @@ def main(out_path):
         pmos(f"MH{unit}P1", x + 320, -460, f"G{unit}", f"XD{unit}", "VDD")
         nmos(f"MH{unit}N0", x + 240, -300, f"G{unit}", f"X{unit}", f"XH{unit}")
         nmos(f"MH{unit}N1", x + 320, -300, f"XH{unit}", f"XD{unit}", "VSS")
-    text(-300, -230, "GB pull-ups: MB<u>U from CM holds the off level, and MB<u>F from VDD brings GB up within a\n"
-                     "nanosecond, since the tap alone (18 kohm) would need about 100 ns to lift seven units' ends.\n"
+    text(-300, -230, "Off level: MB<u>U, an lvt follower from VDD, lifts GB within a nanosecond to about VDD less\n"
+                     "0.6 V (0.55 V at ss_cold, 1.3 V at ff_hot), and MB<u>K sinks about 1.5 uA so that GB cannot creep\n"
+                     "up to the supply. Both are off in power-down, where GB rests near VDD less a threshold.\n"
                      "Turn-off order: GE falls with X and releases the pull-downs, while G, a NAND of X and its\n"
                      "slow copy XD, holds the switch on until the ends have left VL. Opened at VL, the ends\n"
                      "would swing about 0.45 V below VSS with the tank.")
 
     # enable delay and gated code
-    text(-300, -1300, "Every unit stays off until ENL, which rises 4 to 6 ns after EN and falls with it. The tank's\n"
+    text(-300, -1300, "Every unit stays off until ENL, which rises 3 to 5 ns after EN and falls with it. The tank's\n"
                       "common mode falls from VDD to its running level within about 1 ns of EN, so no on\n"
                       "unit's ends are pulled below VSS through its MIMs. The code pins reach the decoder as C0 to C2.")
     resistor("RE", -220, -1200, "ENB", "ED", DELAY_R_L_UM)
@@ -231,7 +231,7 @@ def main(out_path):
 
     # fixed part of the tank capacitance
     text(-300, 400, f"Fixed MIM across the tank, two {FIXED_MIM_UM} um squares in antiparallel so that each side\n"
-                    "carries one bottom plate: puts 2.40 GHz near code 3.3 at tt with the core and bank drawn.")
+                    "carries one bottom plate: 2.40 GHz falls near code 3.4 at tt as extracted and near 3.9 in silicon.")
     mim("CFIXP", -300, 500, "TP", "TN", FIXED_MIM_UM)
     mim("CFIXN", -140, 500, "TN", "TP", FIXED_MIM_UM)
 
