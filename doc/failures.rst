@@ -102,6 +102,36 @@ Bank DRC
    substrate tap (LU.2). The tracks are 0.46 um at a 0.8 um pitch, the
    stacks carry 0.6 um met3 patches, and each switch has its own p+ ring.
 
+Bank ends below VSS at wake
+   With code 7 at ff_hot and EN rising at 2 ns, VL fell to -0.338 V and the
+   ends of every on unit to -0.34 V within a nanosecond, and the switches,
+   pull-downs and GB pull-downs saw up to 2.30 V from gate to drain (a short
+   deck of the front, extracted bank, run once and not kept). The tank's
+   common-mode step pulled about 3 pC through the on units' MIMs, and VL's
+   follower can only sink. Every unit now stays off until ENL, which rises
+   3 to 5 ns after EN and falls with it, so no unit is on while the common
+   mode falls. The same deck gives ends no lower than -0.003 V at that edge.
+
+Bank off level collapsed after a step down
+   In the same deck a step from code 7 to 0 while running pulled the
+   common-mode tap to 0.03 V: seven units' GB nodes and ends (about 5 pF)
+   had to charge from it through 36 kohm. For about 100 ns the off ends sat
+   near VSS while the tank swung them to -0.51 V. The tap is gone. An lvt
+   follower from VDD (MB<u>U) now lifts GB within a nanosecond, a 1.5 uA
+   sink (MB<u>K) keeps it from creeping to the supply, and the switch stays
+   on until its ends have left VL: G is a NAND of X and a slow copy XD,
+   while the pull-downs follow X at once.
+
+Bank TP and TN loads unequal
+   Extracted at tt and code 0, TN carried 2.4 % more than TP. With ten
+   fingers the switch's B end took six strips, both outer ones among them,
+   and the schematic alone gave 15.2 fF (its junction areas, int((nf+2)/2)
+   against int((nf+1)/2) strips). The drops from each unit to the channel
+   also ran under the B MIM and the TN bus. The switch now has eleven
+   fingers, the lower MIM is the mirror image of the upper one, and every
+   drop has a met2 twin above the axis. The bank bench reads each side with
+   the other at AC ground: 0.09 % at tt, extracted.
+
 Detector
 --------
 

@@ -87,7 +87,7 @@ device towlo_bank_pull_bottom nfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 0 botc 1}
 device towlo_bank_follow nfet_01v8 {w 4 l 0.5 nf 1 guard 0}
 device towlo_bank_sink nfet_01v8 {w 5 l 0.15 nf 4 guard 0}
 device towlo_bank_unit cap_mim_m3_1 {w 12.6 l 12.6}
-device towlo_bank_fixed cap_mim_m3_1 {w 13.2 l 13.2}
+device towlo_bank_fixed cap_mim_m3_1 {w 12.6 l 12.6}
 device towlo_bank_rbias res_high_po_0p35 {l 20 guard 0}
 device towlo_bank_rdelay res_high_po_0p35 {l 40 guard 0}
 device towlo_bank_rupper res_high_po_0p35 {l 37 guard 0}
@@ -362,7 +362,7 @@ lappend pins [list ED $re_x -21.8]
 # Fixed MIM in two halves, one bottom plate on each side
 # The generator brings the bottom plate up to met4 along the cell's right
 # edge. Each half carries about 3 mA peak: plates 12 um wide, strips 3 um.
-set fixed_half 6.6
+set fixed_half 6.3
 foreach centre [list [expr {172.0 + $shift}] [expr {190.0 + $shift}]] top {1 -1} {
     place towlo_bank_fixed $centre 0
     set plate_x0 [expr {$centre - $fixed_half - 0.5}]

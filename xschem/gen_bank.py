@@ -9,7 +9,7 @@ SWITCH_W_UM = 79.75      # 11 ohm on at tt (900 ohm um), so an on cell has Q nea
 SWITCH_FINGERS = 11      # odd, so A and B get six strips each and one outer strip each
 PULL_W_UM = 4.0          # about 300 ohm at ss_cold: takes A or B (0.37 pF) from the off level to VL in 0.4 ns
 BIAS_R_L_UM = 20.0       # about 18 kohm of res_high_po, loads the off node lightly
-FIXED_MIM_UM = 13.2      # each of two, about 0.72 pF together: 2.40 GHz near code 3.4 at tt extracted, 3.9 without the MIM overlap term
+FIXED_MIM_UM = 12.6      # each of two, about 0.66 pF together: 2.40 GHz near code 3.4 at tt extracted, 3.9 without the MIM overlap term
 CELLS = 7
 
 # Thermometer decoder: unit u is on when the code exceeds u, so a code step
