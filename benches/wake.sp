@@ -34,22 +34,24 @@ cdetn vdetn 0 10p
 rdetn vdetn 0 1meg
 
 * A 5 ps step moved the wake time at ss_hot by 0.003 ns against 2 ps
+* Run to 120 ns: at ss_hot the code 7 envelope read 0.8002 V at 45 ns and
+* 0.7996 V at 199 ns in a 200 ns run, so the last two windows are settled
 .control
 foreach step 0 7
   alterparam code = $step
   reset
   save tp tn en nb kick vdd vtailsense#branch
-  tran 5p 200n 0 5p
+  tran 5p 120n 0 5p
   let half = v(vdd)[0] / 2
   let vdiff = v(tp) - v(tn)
   let itail = vtailsense#branch
   meas tran ten when v(en)=$&half rise=1
   meas tran tkick when v(kick)=$&half rise=1
   meas tran nbkick find v(nb) at=tkick
-  meas tran nbfinal avg v(nb) from=190n to=200n
+  meas tran nbfinal avg v(nb) from=110n to=120n
   let nbnear = 0.99 * nbfinal
   meas tran tnb when v(nb)=$&nbnear rise=1
-  meas tran itfinal avg itail from=190n to=200n
+  meas tran itfinal avg itail from=110n to=120n
   let tkick0 = tkick - 1e-9
   meas tran itkick avg itail from=$&tkick0 to=$&tkick
   let kick_ns = (tkick - ten) * 1e9
