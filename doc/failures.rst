@@ -470,3 +470,36 @@ Stepped detector bench read 1.5 % low at ss_hot
    amplitude still drifts. The steps are now 80 ns apart (code 7 read up to
    110 ns, code 3 up to 190 ns, code 0 up to 270 ns), and the two benches
    then agree within 0.54 % at ss_hot and 0.11 % at tt.
+
+Half-swing replica read 14 % low at ss_hot
+   Each replica gate was driven with half of its tank side's swing through
+   a MIM divider (54 fF from the tank side over 35 fF to CM, biased from CM
+   through 27 kohm), which passes 0.483 of the swing at tt and loads each
+   tank side with about 28 fF. With K = 4.534 fixed at tt, the det bench
+   read -2.2, +0.7 and +2.2 % at tt, -13.9, -7.8 and -4.7 % at ss_hot,
+   -2.6, -0.2 and +1.3 % at ss_cold and -2.3, +0.8 and +2.5 % at ff_hot
+   (codes 7, 3 and 0, det bench under ``signoff sim`` at each corner, core,
+   mirror and bank extracted). The followers' drop from the top of their
+   gate exceeds the replica's by about 50 mV at every code (0.700 V against
+   0.649 V at tt, code 7, and 0.679 V against 0.631 V at ss_hot), not the
+   14 mV that weak inversion gives. Part of it is body effect, and part is
+   the followers' overdrive at their peaks, where each carries several
+   times the sink current in moderate inversion. The 50 mV is 32 % of the
+   smallest reading (0.151 V at ss_hot, code 7) and 20 % of the largest at
+   tt, and a fixed K cannot take both. The tank's shape adds its own share,
+   because the replica sees only half of the common-mode ripple at the
+   peaks. A crossed divider, 54 fF from the own side and 9.5 fF from the
+   other, so that the replica gate follows most of the common mode, read
+   -12.6 % at ss_hot, code 7, with about 40 fF on each side. Neither
+   divider gained enough for its load on the tank and its larger spread
+   under mismatch, so the design keeps the full-swing matched replica and
+   the row stands open.
+
+Half-swing replica's mismatch window still set by the sign
+   With the half-swing replica and K = 4.534, codes 7 and 0 read -1.95 %
+   and +2.41 % on average over 20 mismatch samples at tt, and each code
+   moved by 0.93 to 1.10 % (one sigma), more than with the full-swing
+   replica because the reading is about half as large. Each sample's worst
+   code fell on one side or the other, so the 3 sigma window of the 20
+   figures came to -8.07 % to +10.13 % (det bench at tt with 20 samples,
+   core, mirror and bank extracted). The half-swing replica was not kept.
