@@ -76,8 +76,9 @@ puts "towlo_bank: device cells"
 device towlo_bank_nlogic nfet_01v8 {w 0.5 l 0.5 nf 1 guard 0}
 device towlo_bank_plogic pfet_01v8 {w 1 l 0.5 nf 1 guard 0}
 device towlo_bank_plevel pfet_01v8 {w 2 l 0.5 nf 1 guard 0}
-device towlo_bank_phold pfet_01v8 {w 0.42 l 3 nf 1 guard 0}
-device towlo_bank_nlift nfet_01v8_lvt {w 0.5 l 0.5 nf 1 guard 0}
+device towlo_bank_pdrive pfet_01v8 {w 2 l 0.4 nf 1 guard 0}
+device towlo_bank_ndrive nfet_01v8 {w 2 l 0.4 nf 1 guard 0}
+device towlo_bank_nlift nfet_01v8_lvt {w 2 l 0.4 nf 1 guard 0}
 device towlo_bank_nkeep nfet_01v8 {w 0.42 l 1 nf 1 guard 0}
 device towlo_bank_chold nfet_01v8 {w 2 l 2 nf 1 guard 0}
 device towlo_bank_cdelay nfet_01v8 {w 2 l 6 nf 1 guard 0}
@@ -298,25 +299,30 @@ for {set unit 0} {$unit < 7} {incr unit} {
     tag GB$unit m2 [expr {$gb_x - 0.1}] -12.05 [expr {$gb_x + 0.1}] 12.05
     lappend pins [list GB$unit $gb_x -12.05]
 
-    # Pull-downs to VL right of the switch ring, A above and B below
-    # Each is the mirror of the other; GE reaches both gates on met2 at x + 6.4.
+    # Pulls right of the switch ring, MLA on A above and MLB on B below
+    # MLB takes B to VL under GE, with its gate on met2 at x + 6.4. MLA joins
+    # A to GB under G: its gate runs left on met2 to G's column above the
+    # axis, and its source runs right on met1 to GB's column.
     set pull_x [expr {$cx + 5.6}]
     set vl_x [expr {$cx + 7.6}]
     set ge_x [expr {$cx + 6.4}]
     place towlo_bank_pull_top $pull_x 2.5
     place towlo_bank_pull_bottom $pull_x -2.5
-    rect m2 [expr {$ge_x - 0.1}] -4.93 [expr {$ge_x + 0.1}] 4.93
-    tag GE$unit m2 [expr {$ge_x - 0.1}] -4.93 [expr {$ge_x + 0.1}] 4.93
+    rect m2 [expr {$ge_x - 0.1}] -4.93 [expr {$ge_x + 0.1}] -4.62
+    tag GE$unit m2 [expr {$ge_x - 0.1}] -4.93 [expr {$ge_x + 0.1}] -4.62
     foreach side {1 -1} {
         rect m1 [expr {$cx + 4.5}] [expr {$side * 2.8}] [expr {$pull_x - 0.12}] [expr {$side * 3.2}]
         dot 1 [expr {$cx + 4.7}] [expr {$side * 3.0}]
         rect m2 [expr {$cx + 2.5}] [expr {min($side * 2.8, $side * 3.2)}] [expr {$cx + 4.9}] [expr {max($side * 2.8, $side * 3.2)}]
-        rect m1 [expr {$pull_x + 0.12}] [expr {min($side * 1.0, $side * 1.4)}] [expr {$vl_x + 0.2}] [expr {max($side * 1.0, $side * 1.4)}]
-        dot 1 $vl_x [expr {$side * 1.2}]
-        rect m2 [expr {$pull_x - 0.13}] [expr {min($side * 4.62, $side * 4.93)}] [expr {$ge_x + 0.1}] [expr {max($side * 4.62, $side * 4.93)}]
         dot 1 $pull_x [expr {$side * 4.775}]
     }
-    rect m2 [expr {$vl_x - 0.13}] -1.33 [expr {$vl_x + 0.13}] 1.33
+    rect m1 [expr {$pull_x + 0.12}] -1.4 [expr {$vl_x + 0.2}] -1.0
+    dot 1 $vl_x -1.2
+    rect m2 [expr {$vl_x - 0.13}] -1.33 [expr {$vl_x + 0.13}] -1.07
+    rect m2 [expr {$pull_x - 0.13}] -4.93 [expr {$ge_x + 0.1}] -4.62
+    rect m1 [expr {$pull_x + 0.12}] 1.0 [expr {$gb_x + 0.2}] 1.4
+    dot 1 $gb_x 1.2
+    rect m2 [expr {$cx - 3.25}] 4.62 [expr {$pull_x + 0.13}] 4.93
     lappend pins [list VL $vl_x -1.2]
     lappend pins [list GE$unit $ge_x -4.93]
 
@@ -324,11 +330,11 @@ for {set unit 0} {$unit < 7} {incr unit} {
     lassign $decoder($unit) p_devices n_devices
     set p_row [lmap device $p_devices {list towlo_bank_plogic {*}$device}]
     lappend p_row [list towlo_bank_plogic GE$unit X$unit VDD] \
-        [list towlo_bank_plogic G$unit X$unit VDD] [list towlo_bank_plogic G$unit XD$unit VDD] \
-        [list towlo_bank_phold XD$unit GE$unit VDD]
+        [list towlo_bank_pdrive G$unit X$unit VDD] [list towlo_bank_pdrive G$unit XD$unit VDD] \
+        [list towlo_bank_plogic XD$unit GE$unit VDD]
     set n_row [lmap device $n_devices {list towlo_bank_nlogic {*}$device}]
     lappend n_row [list towlo_bank_nlogic GE$unit X$unit VSS] \
-        [list towlo_bank_nlogic G$unit X$unit XH$unit] [list towlo_bank_nlogic XH$unit XD$unit VSS] \
+        [list towlo_bank_ndrive G$unit X$unit XH$unit] [list towlo_bank_ndrive XH$unit XD$unit VSS] \
         [list towlo_bank_nlogic XD$unit GE$unit VSS] [list towlo_bank_nlogic GB$unit GE$unit VL] \
         [list towlo_bank_nkeep GB$unit VR VL] [list towlo_bank_nlift VDD X$unit GB$unit] \
         [list towlo_bank_chold VSS XD$unit VSS]
@@ -527,6 +533,11 @@ foreach item [concat [lsort -real -index 2 $pins]] {
     lappend columns [list $net $column_x $low $high]
     rect m2 [expr {$column_x - 0.1}] $low [expr {$column_x + 0.1}] $high
     dot 2 $column_x $track_y
+
+    # Stretch the track to a column moved past its end
+    if {$column_x != $x} {
+        rect m3 [expr {min($x, $column_x) - 0.25}] [expr {$track_y - $track_half}] [expr {max($x, $column_x) + 0.25}] [expr {$track_y + $track_half}]
+    }
 
     # Mirror a unit's drop above the axis up to the TP bus's far edge, so
     # that the A side and TP meet the same met2 as the B side and TN

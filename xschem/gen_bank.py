@@ -37,9 +37,13 @@ SINK_FINGERS = 4
 DELAY_R_L_UM = 40.0      # about 37 kohm into about 0.11 pF: ENL rises 3 to 5 ns after EN
 DELAY_CAP_W_UM = 2.0     # nfet gate as a capacitor, 2 x 6 um near 8.5 fF/um2, low enough for one logic row
 DELAY_CAP_L_UM = 6.0
-HOLD_P_L = 3.0           # 0.42 um pfet, 3 to 10 uA: XD rises 4 ns (ff_hot) to 13 ns (ss_cold) after X
+HOLD_P_W = 1.0           # 1 / 0.5 pfet, about 40 uA at ss_cold into 55 fF: XD rises about 2 ns after X,
+HOLD_P_L = 0.5           # near the lift's time; a longer hold leaves the switch half on at the off level
 HOLD_CAP_UM = 2.0        # nfet gate as a capacitor on XD, about 35 fF
 SINK_L_UM = 1.0          # MB<u>K at MLR's V_GS: 28 uA x (0.42 / 8), about 1.5 uA, keeps GB off the supply
+LIFT_W_UM = 2.0          # lvt follower, 0.3 to 0.6 mA: lifts GB, A and B (0.8 pF) by 0.9 V in 1.5 to 3 ns
+DRIVE_W_UM = 2.0         # NAND on G: 0.16 pF of switch gate in about 0.5 ns, and G held against the ends' kick
+DRIVE_L_UM = 0.4         # the shortest that keeps the logic row's met2 columns 0.34 um apart
 
 lines = []
 label_count = 0
@@ -160,27 +164,32 @@ def main(out_path):
         gate(kind, unit, inputs, x, -560)
         pmos(f"MG{unit}P", x, -380, f"GE{unit}", f"X{unit}", "VDD")
         nmos(f"MG{unit}N", x, -300, f"GE{unit}", f"X{unit}", "VSS")
-        mos("nfet_01v8_lvt", f"MB{unit}U", x + 160, -380, 0.5, 0.5, "VDD", f"X{unit}", f"GB{unit}", "VSS")
+        mos("nfet_01v8_lvt", f"MB{unit}U", x + 160, -380, LIFT_W_UM, DRIVE_L_UM, "VDD", f"X{unit}", f"GB{unit}",
+            "VSS")
         mos("nfet_01v8", f"MB{unit}K", x + 240, -380, 0.42, SINK_L_UM, f"GB{unit}", "VR", "VL", "VSS")
         nmos(f"MB{unit}N", x + 160, -300, f"GB{unit}", f"GE{unit}", "VL")
-        mos("pfet_01v8", f"MK{unit}P", x + 80, -460, 0.42, HOLD_P_L, f"XD{unit}", f"GE{unit}", "VDD", "VDD")
+        mos("pfet_01v8", f"MK{unit}P", x + 80, -460, HOLD_P_W, HOLD_P_L, f"XD{unit}", f"GE{unit}", "VDD", "VDD")
         nmos(f"MK{unit}N", x + 80, -380, f"XD{unit}", f"GE{unit}", "VSS")
         mos("nfet_01v8", f"CK{unit}", x + 80, -300, HOLD_CAP_UM, HOLD_CAP_UM, "VSS", f"XD{unit}", "VSS", "VSS")
-        pmos(f"MH{unit}P0", x + 240, -460, f"G{unit}", f"X{unit}", "VDD")
-        pmos(f"MH{unit}P1", x + 320, -460, f"G{unit}", f"XD{unit}", "VDD")
-        nmos(f"MH{unit}N0", x + 240, -300, f"G{unit}", f"X{unit}", f"XH{unit}")
-        nmos(f"MH{unit}N1", x + 320, -300, f"XH{unit}", f"XD{unit}", "VSS")
+        mos("pfet_01v8", f"MH{unit}P0", x + 240, -460, DRIVE_W_UM, DRIVE_L_UM, f"G{unit}", f"X{unit}", "VDD", "VDD")
+        mos("pfet_01v8", f"MH{unit}P1", x + 320, -460, DRIVE_W_UM, DRIVE_L_UM, f"G{unit}", f"XD{unit}", "VDD", "VDD")
+        mos("nfet_01v8", f"MH{unit}N0", x + 240, -300, DRIVE_W_UM, DRIVE_L_UM, f"G{unit}", f"X{unit}", f"XH{unit}",
+            "VSS")
+        mos("nfet_01v8", f"MH{unit}N1", x + 320, -300, DRIVE_W_UM, DRIVE_L_UM, f"XH{unit}", f"XD{unit}", "VSS", "VSS")
     text(-300, -230, "Off level: MB<u>U, an lvt follower from VDD, lifts GB within a nanosecond to about VDD less\n"
                      "0.6 V (0.55 V at ss_cold, 1.3 V at ff_hot), and MB<u>K sinks about 1.5 uA so that GB cannot creep\n"
                      "up to the supply. Both are off in power-down, where GB rests near VDD less a threshold.\n"
-                     "Turn-off order: GE falls with X and releases the pull-downs, while G, a NAND of X and its\n"
-                     "slow copy XD, holds the switch on until the ends have left VL. Opened at VL, the ends\n"
-                     "would swing about 0.45 V below VSS with the tank.")
+                     "Turn-off order: GE falls with X and releases MLB, while G, a NAND of X and its slow copy\n"
+                     "XD, holds the switch and MLA on for about 2 ns. MB<u>U then lifts A and B through MLA and\n"
+                     "the switch, and both open at the off level. Opened at VL, the ends would swing about\n"
+                     "0.45 V below VSS with the tank.")
 
     # enable delay and gated code
     text(-300, -1300, "Every unit stays off until ENL, which rises 3 to 5 ns after EN and falls with it. The tank's\n"
                       "common mode falls from VDD to its running level within about 1 ns of EN, so no on\n"
-                      "unit's ends are pulled below VSS through its MIMs. The code pins reach the decoder as C0 to C2.")
+                      "unit's ends are pulled below VSS through its MIMs. ENL falls with EN so that the units\n"
+                      "are off and lifted within the tail's 5 ns turn-off, while the core still holds the\n"
+                      "tank's common mode. The code pins reach the decoder as C0 to C2.")
     resistor("RE", -220, -1200, "ENB", "ED", DELAY_R_L_UM)
     mos("nfet_01v8", "CE", -140, -1200, DELAY_CAP_W_UM, DELAY_CAP_L_UM, "VSS", "ED", "VSS", "VSS")
     pmos("ME1P0", -60, -1280, "ENP", "ENB", "VDD")
@@ -216,7 +225,8 @@ def main(out_path):
     # Both MIMs have the top plate on the tank, so TP and TN see the same load.
     text(-300, -20, f"Unit cell: {UNIT_MIM_UM} um MIM on each side of a {SWITCH_W_UM} um nfet_01v8 switch "
                     f"(about 11 ohm on at tt); bias resistors {BIAS_R_L_UM} um of res_high_po.\n"
-                    "MLA and MLB take A and B to VL as G rises. Through the bias resistors alone a switch\n"
+                    "MLB takes B to VL as GE rises, and A follows through the switch and MLA. MLA joins A to GB\n"
+                    "while G is high, so that MB<u>U lifts the ends at turn-off. Through the bias resistors alone a switch\n"
                     "would sit half on for several ns at ss, -40 C, and the tank would lose most of its swing.")
     for unit in range(CELLS):
         x = -300 + 300 * unit
@@ -226,7 +236,7 @@ def main(out_path):
         mim(f"CB{unit}", x, 260, "TN", b)
         resistor(f"RA{unit}", x + 160, 100, a, f"GB{unit}", BIAS_R_L_UM)
         resistor(f"RB{unit}", x + 160, 220, b, f"GB{unit}", BIAS_R_L_UM)
-        mos("nfet_01v8", f"MLA{unit}", x + 240, 100, PULL_W_UM, 0.15, a, f"GE{unit}", "VL", "VSS")
+        mos("nfet_01v8", f"MLA{unit}", x + 240, 100, PULL_W_UM, 0.15, a, f"G{unit}", f"GB{unit}", "VSS")
         mos("nfet_01v8", f"MLB{unit}", x + 240, 220, PULL_W_UM, 0.15, b, f"GE{unit}", "VL", "VSS")
 
     # fixed part of the tank capacitance
