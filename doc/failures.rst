@@ -470,3 +470,52 @@ Stepped detector bench read 1.5 % low at ss_hot
    amplitude still drifts. The steps are now 80 ns apart (code 7 read up to
    110 ns, code 3 up to 190 ns, code 0 up to 270 ns), and the two benches
    then agree within 0.54 % at ss_hot and 0.11 % at tt.
+
+Bank mode changes
+-----------------
+
+Bank step down took 20 ns
+   After the wake-charge repair, the modes bench gave 100 % the wrong way
+   at ss_cold and 2.25 % at tt (core, mirror and bank extracted). On the
+   step from code 7 to 0 the NAND held each switch on for up to 13 ns,
+   and the ends then rose to the off level through the 18 kohm bias
+   resistors alone, so the step took about 20 ns and the next one settled
+   the wrong way. MLA now joins A to GB while G is high, and MB<u>U, an
+   lvt follower of 2 by 0.5 um, lifts GB and both ends through MLA and the
+   still closed switch. The NAND's devices are 2 by 0.5 um, so that G moves
+   its 0.16 pF in about half a nanosecond. The same bench now gives
+   0.070 % at tt and 0.060 % at ss_cold, with no lost cycle.
+
+Late enable fall lifted TP at power-down
+   A first cut kept ENL high for about 9 ns after EN fell (a second RC
+   stage and a NAND), so that the units stayed on while the tank rang
+   down. In the stress bench at ff_hot (extracted) TP then reached
+   2.335 V in the run from code 7: the units were lifted after the tail
+   had turned off, and the lift's charge went through the MIMs into a tank
+   that nothing held at VDD. ENL falls with EN again, and the fast lift now
+   ends within the tail's 5 ns turn-off while the core still holds the
+   common mode. TP peaks at 2.095 V in the same run, against 1.988 V from
+   code 0.
+
+Long hold left the switch half on
+   With the hold pfet MK<u>P at 0.42 by 1.5 um, the modes bench at
+   ss_cold lost one divider cycle (extracted). The lift raised the ends to
+   the off level within about 3 ns, but G stayed high for about 14 ns,
+   and with about 0.55 V from gate to ends the switch sat in its lossy
+   region: the tank fell from 1.11 to 0.79 V peak 14 ns after the step from
+   code 7 to 0. MK<u>P is now 1 by 0.5 um, and XD rises about 2 ns
+   after X.
+
+Bank track short of a moved drop
+   LVS of the bank failed twice with a net split in two (ED, then GB of
+   every unit). The channel router moves a drop sideways where it would
+   meet a rise, but the track had been cut to the span of the pins, so
+   a drop moved past the track's end landed on its own via pad alone.
+   The router now stretches the track to the moved drop.
+
+Bank DRC with 0.4 um logic
+   With the NAND and the lift at 2 by 0.4 um, the bank's DRC found 140
+   met2 spacing errors (m2.2) and 35 met1 areas under the minimum (m1.6)
+   in the logic rows. At 0.4 um the drain and source columns stand
+   0.345 um from the gate's, and their via pads come closer than 0.14 um.
+   The devices are 2 by 0.5 um, as the rest of the logic.

@@ -76,9 +76,9 @@ puts "towlo_bank: device cells"
 device towlo_bank_nlogic nfet_01v8 {w 0.5 l 0.5 nf 1 guard 0}
 device towlo_bank_plogic pfet_01v8 {w 1 l 0.5 nf 1 guard 0}
 device towlo_bank_plevel pfet_01v8 {w 2 l 0.5 nf 1 guard 0}
-device towlo_bank_pdrive pfet_01v8 {w 2 l 0.4 nf 1 guard 0}
-device towlo_bank_ndrive nfet_01v8 {w 2 l 0.4 nf 1 guard 0}
-device towlo_bank_nlift nfet_01v8_lvt {w 2 l 0.4 nf 1 guard 0}
+device towlo_bank_pdrive pfet_01v8 {w 2 l 0.5 nf 1 guard 0}
+device towlo_bank_ndrive nfet_01v8 {w 2 l 0.5 nf 1 guard 0}
+device towlo_bank_nlift nfet_01v8_lvt {w 2 l 0.5 nf 1 guard 0}
 device towlo_bank_nkeep nfet_01v8 {w 0.42 l 1 nf 1 guard 0}
 device towlo_bank_chold nfet_01v8 {w 2 l 2 nf 1 guard 0}
 device towlo_bank_cdelay nfet_01v8 {w 2 l 6 nf 1 guard 0}

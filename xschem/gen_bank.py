@@ -43,7 +43,7 @@ HOLD_CAP_UM = 2.0        # nfet gate as a capacitor on XD, about 35 fF
 SINK_L_UM = 1.0          # MB<u>K at MLR's V_GS: 28 uA x (0.42 / 8), about 1.5 uA, keeps GB off the supply
 LIFT_W_UM = 2.0          # lvt follower, 0.3 to 0.6 mA: lifts GB, A and B (0.8 pF) by 0.9 V in 1.5 to 3 ns
 DRIVE_W_UM = 2.0         # NAND on G: 0.16 pF of switch gate in about 0.5 ns, and G held against the ends' kick
-DRIVE_L_UM = 0.4         # the shortest that keeps the logic row's met2 columns 0.34 um apart
+DRIVE_L_UM = 0.5         # as the logic: at 0.4 the row's met2 columns and via pads break the 0.14 um spacing
 
 lines = []
 label_count = 0
