@@ -494,7 +494,7 @@ Late enable fall lifted TP at power-down
    had turned off, and the lift's charge went through the MIMs into a tank
    that nothing held at VDD. ENL falls with EN again, and the fast lift now
    ends within the tail's 5 ns turn-off while the core still holds the
-   common mode. TP peaks at 2.095 V in the same run, against 1.988 V from
+   common mode. TP peaks at 2.106 V in the same run, against 1.988 V from
    code 0.
 
 Long hold left the switch half on
@@ -519,3 +519,26 @@ Bank DRC with 0.4 um logic
    in the logic rows. At 0.4 um the drain and source columns stand
    0.345 um from the gate's, and their via pads come closer than 0.14 um.
    The devices are 2 by 0.5 um, as the rest of the logic.
+
+Bank devices above the supply at ff_hot
+   With the mode-change repair the stress bench (core, mirror and bank
+   extracted) gives 2.246 V at ff_hot, drain to source of MH6N0 at
+   101.35 ns, just after the step from code 7 to 0, and 2.215 V on the
+   switch MS6. The lift through the closed switch kicks G above VDD while
+   only MH<u>P1 holds it, and XH, which floats while the unit is on, sits
+   below VSS after XD's fall. At ss_cold the bank's worst is 1.906 V.
+   The figure is open.
+
+Switch ends below -0.1 V at the second wake at ss_cold
+   The same bench gives -0.126 V on B0 at 75.7 ns at ss_cold, in the run
+   from code 7, when ENL turns the units on after the second wake. The
+   ends reach VL while the tank's common mode is still falling, so ENL's
+   3 to 5 ns delay looks short at ss_cold. The figure is open.
+
+Bank sides unequal at code 0 after the lift repair
+   The bank's own configuration (extracted) gives bank_side_diff 0.534 %
+   at ff_hot and 0.479 % at tt, against 0.09 % before: at code 0 TN
+   carries 1167.9 fF and TP 1162.3 fF at tt, while codes 3 and 7 stay
+   within 0.07 %. MLA's source and gate now sit on GB and G while MLB's
+   stay on VL and GE, so the off cell's two ends no longer see the same
+   devices and wiring. The row is open.
