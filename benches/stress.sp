@@ -62,16 +62,16 @@ set groups = ( $groups 1 1 1 )
 set bank_nets = ( xfront.xbank.vl xfront.xbank.vr xfront.xbank.z xfront.xbank.enb )
 set ends = ( )
 foreach unit 0 1 2 3 4 5 6
-  set devices = ( $devices bank.ms$unit bank.mla$unit bank.mlb$unit bank.mb{$unit}u bank.mb{$unit}k bank.mb{$unit}n bank.mh{$unit}n0 bank.mh{$unit}p0 )
-  set drains = ( $drains xfront.xbank.a$unit xfront.xbank.a$unit xfront.xbank.b$unit vdd xfront.xbank.gb$unit xfront.xbank.gb$unit xfront.xbank.g$unit xfront.xbank.g$unit )
-  set gates = ( $gates xfront.xbank.g$unit xfront.xbank.ge$unit xfront.xbank.ge$unit xfront.xbank.x$unit xfront.xbank.vr xfront.xbank.ge$unit xfront.xbank.x$unit xfront.xbank.x$unit )
-  set sources = ( $sources xfront.xbank.b$unit xfront.xbank.vl xfront.xbank.vl xfront.xbank.gb$unit xfront.xbank.vl xfront.xbank.vl xfront.xbank.xh$unit vdd )
-  set bulks = ( $bulks vss vss vss vss vss vss vss vdd )
-  set groups = ( $groups 1 1 1 1 1 1 1 1 )
-  set bank_nets = ( $bank_nets xfront.xbank.a$unit xfront.xbank.b$unit xfront.xbank.g$unit xfront.xbank.ge$unit xfront.xbank.gb$unit xfront.xbank.x$unit xfront.xbank.xh$unit )
+  set devices = ( $devices bank.ms$unit bank.mla$unit bank.mlb$unit bank.mb{$unit}u bank.mb{$unit}k bank.mb{$unit}n bank.mh{$unit}n0 bank.mh{$unit}n1 bank.mh{$unit}p0 )
+  set drains = ( $drains xfront.xbank.a$unit xfront.xbank.a$unit xfront.xbank.b$unit vdd xfront.xbank.gb$unit xfront.xbank.gb$unit xfront.xbank.g$unit xfront.xbank.xh$unit xfront.xbank.g$unit )
+  set gates = ( $gates xfront.xbank.g$unit xfront.xbank.g$unit xfront.xbank.ge$unit xfront.xbank.x$unit xfront.xbank.vr xfront.xbank.ge$unit xfront.xbank.x$unit xfront.xbank.xd$unit xfront.xbank.x$unit )
+  set sources = ( $sources xfront.xbank.b$unit xfront.xbank.gb$unit xfront.xbank.vl xfront.xbank.gb$unit xfront.xbank.vl xfront.xbank.vl xfront.xbank.xh$unit vss vdd )
+  set bulks = ( $bulks vss vss vss vss vss vss vss vss vdd )
+  set groups = ( $groups 1 1 1 1 1 1 1 1 1 )
+  set bank_nets = ( $bank_nets xfront.xbank.a$unit xfront.xbank.b$unit xfront.xbank.g$unit xfront.xbank.ge$unit xfront.xbank.gb$unit xfront.xbank.x$unit xfront.xbank.xh$unit xfront.xbank.xd$unit )
   set ends = ( $ends xfront.xbank.a$unit xfront.xbank.b$unit )
 end
-let count = 78
+let count = 85
 let end_count = 14
 set terms = ( gate-drain gate-source drain-source gate-bulk drain-bulk source-bulk )
 

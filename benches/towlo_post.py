@@ -16,9 +16,9 @@ SETTLED_FRACTION = 0.01
 
 # Detector scale, fixed once from `signoff sim signoff/towlo.toml det --corner
 # tt` (core, mirror and bank extracted, detector schematic) and never trimmed
-# per part. It centres codes 7 and 0 there: 0.3776 V of VDETP - VDETN at
-# 1.0367 V and 0.4827 V at 1.2397 V, so K = 2 / (0.3642 + 0.3894).
-DETECTOR_SCALE = 2.654
+# per part. It centres codes 7 and 0 there: 0.3763 V of VDETP - VDETN at
+# 1.0341 V and 0.4816 V at 1.2403 V, so K = 2 / (0.3639 + 0.3883).
+DETECTOR_SCALE = 2.659
 
 
 class MeasurementError(Exception):
