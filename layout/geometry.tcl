@@ -37,3 +37,16 @@ proc ring {contact diffusion x0 y0 x1 y1} {
         }
     }
 }
+
+# Measure the bounding box of some layers of the cell in edit, in um
+proc measure {layers} {
+    select top cell
+    set all [box values]
+    box values {*}$all
+    select clear
+    select area $layers
+    set found [select bbox]
+    select clear
+    set scale [cif scale out]
+    return [lmap value $found {expr {$value * $scale}}]
+}

@@ -37,17 +37,6 @@ proc tag {name layer x0 y0 x1 y1} {
 # Draw a device cell and keep the figures that the wiring needs, in um
 # Strip centres sit l/2 + 0.145 from the gate's centre line (the generator's
 # contact spacing), and a pad is taken from the drawn poly contacts.
-proc measure {layers} {
-    select top cell
-    set all [box values]
-    box values {*}$all
-    select clear
-    select area $layers
-    set found [select bbox]
-    select clear
-    set scale [cif scale out]
-    return [lmap value $found {expr {$value * $scale}}]
-}
 
 proc device {cell kind settings} {
     global figure

@@ -30,18 +30,6 @@ proc pin {name layer x0 y0 x1 y1} {
     port make
 }
 
-# Measure the bounding box of some layers of the cell in edit, in um
-proc measure {layers} {
-    select top cell
-    set all [box values]
-    box values {*}$all
-    select clear
-    select area $layers
-    set found [select bbox]
-    select clear
-    set scale [cif scale out]
-    return [lmap value $found {expr {$value * $scale}}]
-}
 
 # Draw a device cell and keep its gate centre, pad height and half width
 # The gate centre sits off the cell's origin where the poly contact is on
