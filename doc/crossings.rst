@@ -31,6 +31,10 @@ macro's configuration names a layout.
 
 .. include:: sweeps/crossings.rst
 
+The sweep tables predate the repairs of commit 6346320 (the gated bank, the
+mirror's slow turn-off, the matched detector replica and the stress bench
+that runs through both enable edges), and have not been rerun since.
+
 Every row holds at every crossing, with the core, mirror and bank simulated
 from their extracted layouts. The closest margins are the largest voltage
 across a device that the tank reaches, 1.966 V against 1.98 V at
@@ -40,6 +44,16 @@ At ss_cold_rclow, where the divider once stopped (review case V1), the top
 bench runs the tank at 2.5005 GHz with code 3, divides by 16 and passes.
 Rows that the specification sets at one named corner (main_tt, swing_ss)
 are judged at every crossing in this run, and hold there as well.
+
+The new stress bench was run once by hand at ff, 1.98 V and -40 C
+(``signoff sim`` with that corner added to a copy of the macro's
+configuration, commit 6346320, core, mirror and bank extracted). It reads
+2.312 V on the tank-side devices (bank.mh6n0, drain to source, 43.3 ns,
+after EN falls in the run from code 7), 2.133 V on the tank buffers, and
+-0.101 V at the lowest switch end (B0 at 108.0 ns, after the 7 to 0 step).
+The tank itself peaks at 2.056 V in the run from code 0 and 2.105 V after EN
+falls at code 7. Both stress rows miss there, as they do at ff_hot, and
+stand open.
 
 Mismatch
 --------

@@ -14,7 +14,7 @@ Each figure below names its source: the extracted layout (the core, the tail
 mirror and the bank are drawn and simulated from their extracted netlists,
 with the buffers, detector and divider as schematics), the schematic, or the
 Verilog-A model. Unless a line says otherwise, figures come from
-``signoff run signoff/towlo.toml`` in the CI run of commit ffb463e (a clean
+``signoff run signoff/towlo.toml`` in the CI run of commit 6346320 (a clean
 clone, ``.ci/run``), at the corners in Operating conditions.
 
 Block diagram
@@ -85,52 +85,62 @@ Minimum and maximum are over the four corners, typical is tt.
 ====================================================  =======  =======  =======  =======  ==========
 Parameter                                             Min      Typ      Max      Unit     Source
 ====================================================  =======  =======  =======  =======  ==========
-Tank frequency, code 0                                2.577    2.629    2.659    GHz      extracted
-Tank frequency, code 7                                2.119    2.198    2.259    GHz      extracted
-Frequency step between adjacent codes                 2.04              3.14     %        extracted
-Nearest code to 2.40 GHz, error                       0.35     0.74     1.31     %        extracted
-Differential swing, least over the codes              1.64     2.08     2.26     V pp     extracted
-Wake-up, enable edge to 90 % of final amplitude       6.16     6.98     9.75     ns       extracted
-Second wake after EN low for 20 ns                             6.14     7.00     ns       extracted
-Supply power, running                                          10.48             mW       extracted
-Power-down current, IBIAS excluded, ff_hot                              3.32     uA       extracted
-Detector error at codes 0, 3 and 7                    -1.83    +1.24    +1.51    %        extracted
-Detector error under mismatch, mean +- 3 sigma                          5.54     %        extracted
-Phase noise at 1 MHz offset, Leeson estimate          -124.7   -122.0   -120.3   dBc/Hz   extracted
-Start-up loop gain at code 7                          2.72     4.39     4.63              extracted
+Tank frequency, code 0                                2.582    2.630    2.656    GHz      extracted
+Tank frequency, code 7                                2.124    2.200    2.259    GHz      extracted
+Frequency step between adjacent codes                 2.06              3.25     %        extracted
+Nearest code to 2.40 GHz, error                       0.30     0.79     1.13     %        extracted
+Differential swing, least over the codes              1.60     2.07     2.22     V pp     extracted
+Wake-up, enable edge to 90 % of final amplitude       4.86     5.45     6.86     ns       extracted
+Second wake after EN low for 20 ns                             4.41     5.35     ns       extracted
+Supply power, running                                          10.45             mW       extracted
+Power-down current, IBIAS excluded, ff_hot                              3.31     uA       extracted
+Detector error at codes 0, 3 and 7 (missed)          -16.32   +3.25    +7.71    %        extracted
+Detector error under mismatch (missed)                -9.39             +12.16   %        extracted
+Phase noise at 1 MHz offset, Leeson estimate          -124.6   -122.0   -120.3   dBc/Hz   extracted
+Start-up loop gain at code 7                          2.71     4.38     4.61              extracted
 Self-biased buffer phase margin                       68.6     86.2     93.2     deg      schematic
 Self-biased buffer bias start-up                               21.9     31.6     ns       schematic
-Largest voltage across a device                                1.78     1.92     V        extracted
+Largest terminal voltage, tank side (missed)          1.906             2.246    V        extracted
 Divided-clock ratio                                            16                         extracted
-Model frequency against the transistors, worst code   0.32     0.43     0.58     %        model
+Model frequency against the transistors, worst code   -0.15    +0.19    +0.30    %        model
 ====================================================  =======  =======  =======  =======  ==========
 
 "Extracted" means that the core, the tail mirror and the bank were simulated
 from their extracted layouts (capacitance only), with the buffers, detector
 and divider as schematics and estimated routes between the blocks. The
 second wake, the detector under mismatch and the mode changes were run at
-tt and ss_cold only, the supply power at tt and the power-down current at
-ff_hot, as the specification sets them. The model row compares the model with the transistors at
-each corner, and every figure of it is positive because the model runs high
-at code 0.
+tt and ss_cold only (the detector's mismatch at tt), the supply power at tt,
+the power-down current at ff_hot and the terminal voltages at ff_hot and
+ss_cold, as the specification or the stress bench sets them. The model row
+compares the model with the transistors at codes 0, 3 and 7 at each corner.
 
-The detector reading is K (VDETP - VDETN) with K = 2.207, fixed once at tt
-and code 3 and never trimmed per part. Its error under mismatch is the mean
-plus or minus three standard deviations of 20 fixed-seed samples at tt.
+Four rows are missed and open. The detector reads 16 % low at ss_hot, code
+7, and its mismatch window reads wide (see Amplitude detector). The largest terminal voltage of a tank-side
+device is 2.246 V at ff_hot, across the drain and source of a bank unit's
+gate driver at a 7 to 0 code step, and the tank itself reaches 2.106 V
+after EN falls at code 7 at ff_hot; at ss_cold it is 1.906 V. A bank
+switch end dips to -0.126 V at ss_cold at a second wake. Treat 1.98 V
+at ff as beyond what this release has shown to be safe for repeated code
+steps and power-downs.
 
 Tuning
 ------
 
 Frequency falls at every code step at every corner, and some code lies
-within 2 % of 2.40 GHz at each corner (1.31 % at worst). A code change moves the frequency the
+within 2 % of 2.40 GHz at each corner (1.13 % at worst). A code change moves the frequency the
 right way within a few cycles: the largest move the wrong way after a step
-is 0.64 % (modes bench, ss_cold), and the divider neither loses nor
-gains a tank cycle through the steps.
+is 0.07 % (modes bench, tt), and the divider neither loses nor
+gains a tank cycle through the steps. A unit that turns off is held on
+until its switch ends have been lifted, and a unit that turns on is pulled
+down before its switch closes, so a step only adds or only removes
+capacitance.
 
 .. image:: img/datasheet_tune.png
 
 Frequency against code at the four corners (tune bench, extracted core,
-mirror and bank, ``make datasheet-plots`` on commit b06847f).
+mirror and bank, ``make datasheet-plots`` on commit b06847f). The curves
+were drawn before the bank, mirror and detector repairs of commit 6346320;
+the table above gives the present figures.
 
 Power-down and wake-up
 ----------------------
@@ -139,42 +149,73 @@ With EN low the tail mirror's gate line NB is pulled to VSS, the buffers and
 the detector are cut off, the divider is held in reset and both clocks of the
 self-test logic are gated at their roots, so REFCLK may keep running. IBIAS
 still flows into the mirror's diode and is not counted in the power-down
-current. The power-down current, 3.32 uA at ff_hot, includes the routed
+current. The power-down current, 3.31 uA at ff_hot, includes the routed
 self-test logic as the kit's cell netlist, which draws about 0.06 uA there
 in the kit's SPICE models. Note that the kit's Liberty view puts the same
 netlist's leakage at about 2.2 uA (ff_100C_1v95). The figure here rests on
 the SPICE models, and by the Liberty figure the macro would draw about
 5.5 uA at 100 C.
 
-The rising edge of EN closes the switch from the diode to NB. When the tail
-current nears its settled value the mirror raises KICK, which steps TP
-through a small MIM so that the oscillation starts from a biased core. The
-envelope reaches 90 % of its final value 9.75 ns after the enable edge
-at the slowest corner (ss_hot, code 7), against the 100 ns that a PLL's wake
-budget allows. A second wake after EN has been low for 20 ns takes
-7.00 ns. Keep EN high for the whole burst; a new burst needs only the
-enable edge.
+The rising edge of EN closes the tail's drain switch and the switch from the
+diode to NB. In power-down the tank rests at VDD, and the tail pulls its
+common mode down to the running level within about a nanosecond. That step
+reaches the differential mode through the tank's designed asymmetry, a 15 fF
+MIM that loads TP alone while KICK is low, and seeds the oscillation at a
+few tenths of a millivolt within 1 ns of the edge. The bank's units stay
+off until a delayed enable a few nanoseconds later, so that the step does
+not pull their switch ends below VSS, and then join the tank. The envelope
+reaches 90 % of its final value 6.86 ns after the enable edge at the
+slowest corner (ss_hot, code 0), against the 100 ns that a PLL's wake budget
+allows. At a high code the tank first runs near code 0's frequency and
+amplitude, and settles at its own code once the units have joined: at
+ss_hot, code 7, the envelope is within 0.1 % of its final value about 45 ns
+after EN (wake bench, 200 ns run). A tank balanced in the bench, with an equal MIM from KICK to TN,
+still starts from each part's own mismatch: 4.97 to 6.27 ns at ss_hot,
+code 7, over 10 mismatch samples. KICK rises about 15 ns after EN, once the
+tail current has settled, and releases the detector's output clamps. A
+second wake after EN has been low for 20 ns takes 5.35 ns. Keep EN high
+for the whole burst; a new burst needs only the enable edge.
+
+When EN falls, the tail switch turns off over about 5 ns, so the tank's
+swing decays before its common mode returns to VDD. The bank's units turn
+off with EN, and at ff_hot, code 7, the tank still peaks at 2.106 V after
+the edge (open, see Electrical characteristics).
 
 .. image:: img/datasheet_wake.png
 
 Envelope of the differential tank voltage from the enable edge, codes 0 and
 7, at tt and at ss_hot (wake bench, extracted core, mirror and bank,
 ``make datasheet-plots`` on commit b06847f, when the wake bench still
-stepped at 2 ps).
+stepped at 2 ps and before the bank's units were gated by a delayed
+enable).
 
 Amplitude detector
 ------------------
 
-VDETN is a replica of VDETP's follower biased at the tank's common mode, so
-their difference is the tank's peak differential amplitude over K. Read both
-pins with a DC meter after the tank has run for at least 200 ns at the code
-of interest.
+VDETP is held by two low-Vt NMOS followers from TP and TN on one node, and
+VDETN by a replica of them (two exact copies at the same current density)
+whose gates sit at the tank's common mode. Their difference, times
+K = 2.659, reads the tank's peak differential amplitude. K is fixed once at
+tt, centring codes 7 and 0 there (det bench, core, mirror and bank
+extracted), and never trimmed per part. Read both pins with a DC meter
+after the tank has run for at least 200 ns at the code of interest.
+
+The reading holds within 10 % at tt (-3.2 to +3.3 %), ss_cold (+1.1 to
++7.7 %) and ff_hot (-8.1 to -1.9 %), but not at ss_hot, where code 7 reads
+16.3 % low. The followers hold the peak less a nearly constant 0.13 to
+0.15 V, and at ss_hot, code 7, where the tank swings least and runs
+hottest, that deficit weighs most. Under mismatch each code moves by 0.56
+to 0.69 % (one sigma, 20 samples at tt); the 3 sigma window of each
+sample's worst code reads -9.4 to +12.2 % because that worst code flips
+between code 7 and code 0, which lie either side of zero at tt.
 
 .. image:: img/datasheet_det.png
 
 Detector reading against the tank's peak amplitude at codes 0, 3 and 7 and
 the four corners (det bench, extracted core, mirror and bank, schematic
-detector, ``make datasheet-plots`` on commit b06847f).
+detector, ``make datasheet-plots`` on commit b06847f, with the replica
+that the present design has replaced; the text above gives the present
+figures).
 
 Self-test
 ---------
@@ -269,10 +310,9 @@ point (``uic``), because its phase node has no DC path.
 The model bench fits it at each corner from block runs: the coil's
 admittance, the active part driven by a sine at six amplitudes without its
 tank, and the bank at each code. It then runs the model and, in runs of its
-own, the transistors at all eight codes. The model is within 0.58 % of
-the transistors at every code and corner, and it runs high at code 0
-because the transistors' harmonics pull the tank lower than the fitted
-fundamental shows. The defaults in the file are the tt fit.
+own, the transistors at codes 0, 3 and 7. The model is within 0.30 % of
+the transistors at those codes at every corner (the CI run of commit
+6346320, model against extracted transistors). The defaults in the file are the tt fit.
 
 Logic implementation
 --------------------
