@@ -121,8 +121,10 @@ the model's figure: one model bench run at tt on commit 18faa91 with the
 slip applied gave +2.58 % at code 3 (`signoff sim`, by hand).
 
 CI took 34.3 minutes on 8 cores and 194 CPU-minutes in all (user and system
-time of .ci/run with its children) in that run, within the 200 CPU-minutes
-that a 2-core machine allows but above the 30-minute aim, which stays in
+time of .ci/run with its children) in that run, and 39.3 minutes and 219
+CPU-minutes in a second clean-clone run of commit de59f3d, which gave the
+same figures. Both are above the 30-minute aim, and the second is above the
+200 CPU-minutes that a 2-core machine allows, so CI's time stays in
 signoff/pending.
 
 The power-down figure rests on the kit's SPICE models of the routed logic,
