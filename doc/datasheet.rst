@@ -169,7 +169,8 @@ slowest corner (ss_hot, code 0), against the 100 ns that a PLL's wake budget
 allows. At a high code the tank first runs near code 0's frequency and
 amplitude, and settles at its own code once the units have joined: at
 ss_hot, code 7, the envelope is within 0.1 % of its final value about 45 ns
-after EN (wake bench, 200 ns run). A tank balanced in the bench, with an equal MIM from KICK to TN,
+after EN (wake bench in a 200 ns run under ``signoff sim`` on commit
+5350557, core, mirror and bank extracted, before the bank's turn-off lift). A tank balanced in the bench, with an equal MIM from KICK to TN,
 still starts from each part's own mismatch: 4.97 to 6.27 ns at ss_hot,
 code 7, over 10 mismatch samples. KICK rises about 15 ns after EN, once the
 tail current has settled, and releases the detector's output clamps. A

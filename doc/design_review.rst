@@ -361,8 +361,9 @@ simulation results or readings of the layout.
        fingers; benches/logic_cosim.sp was used by nothing.
      - minor
      - The envelope now settles within 45 ns at ss_hot (0.8002 V at 45 ns
-       against 0.7996 V at 199 ns, code 7), because the bank no longer pulls
-       VL at wake. The mirror bench loads TAIL from VDD as the core does.
+       against 0.7996 V at 199 ns, code 7; wake bench in a 200 ns run on
+       commit 5350557, extracted, before the bank's turn-off lift), because
+       the bank no longer pulls VL at wake. The mirror bench loads TAIL from VDD as the core does.
        The diode is one finger of the tail's 16.8 um. logic_cosim.sp is
        removed.
      - tune at every corner; mirror_kick_share.
