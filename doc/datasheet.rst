@@ -82,28 +82,28 @@ Electrical characteristics
 
 Minimum and maximum are over the four corners, typical is tt.
 
-====================================================  =======  =======  =======  =======  ==========
-Parameter                                             Min      Typ      Max      Unit     Source
-====================================================  =======  =======  =======  =======  ==========
-Tank frequency, code 0                                2.582    2.630    2.656    GHz      extracted
-Tank frequency, code 7                                2.124    2.200    2.259    GHz      extracted
-Frequency step between adjacent codes                 2.06              3.25     %        extracted
-Nearest code to 2.40 GHz, error                       0.30     0.79     1.13     %        extracted
-Differential swing, least over the codes              1.60     2.07     2.22     V pp     extracted
-Wake-up, enable edge to 90 % of final amplitude       4.86     5.45     6.86     ns       extracted
-Second wake after EN low for 20 ns                             4.41     5.35     ns       extracted
-Supply power, running                                          10.45             mW       extracted
-Power-down current, IBIAS excluded, ff_hot                              3.31     uA       extracted
-Detector error at codes 0, 3 and 7 (missed)          -16.32   +3.25    +7.71    %        extracted
-Detector error under mismatch (missed)                -9.39             +12.16   %        extracted
-Phase noise at 1 MHz offset, Leeson estimate          -124.6   -122.0   -120.3   dBc/Hz   extracted
-Start-up loop gain at code 7                          2.71     4.38     4.61              extracted
-Self-biased buffer phase margin                       68.6     86.2     93.2     deg      schematic
-Self-biased buffer bias start-up                               21.9     31.6     ns       schematic
-Largest terminal voltage, tank side (missed)          1.906             2.246    V        extracted
-Divided-clock ratio                                            16                         extracted
-Model frequency against the transistors, worst code   -0.15    +0.19    +0.30    %        model
-====================================================  =======  =======  =======  =======  ==========
+========================================================================  =======  =======  =======  =======  ==========
+Parameter                                                                 Min      Typ      Max      Unit     Source
+========================================================================  =======  =======  =======  =======  ==========
+Tank frequency, code 0                                                    2.582    2.630    2.656    GHz      extracted
+Tank frequency, code 7                                                    2.124    2.200    2.259    GHz      extracted
+Frequency step between adjacent codes                                     2.06              3.25     %        extracted
+Nearest code to 2.40 GHz, error                                           0.30     0.79     1.13     %        extracted
+Differential swing, least over the codes                                  1.60     2.07     2.22     V pp     extracted
+Wake-up, enable edge to the first 90 % of final amplitude, codes 0 and 7  4.86     5.45     6.86     ns       extracted
+Second wake after EN low for 20 ns                                                 4.41     5.35     ns       extracted
+Supply power, running                                                              10.45             mW       extracted
+Power-down current, IBIAS excluded, ff_hot                                                  3.31     uA       extracted
+Detector error at codes 0, 3 and 7 (missed)                               -16.32   +3.25    +7.71    %        extracted
+Detector error under mismatch (missed)                                    -9.39             +12.16   %        extracted
+Phase noise at 1 MHz offset, Leeson estimate                              -124.6   -122.0   -120.3   dBc/Hz   extracted
+Start-up loop gain at code 7                                              2.71     4.38     4.61              extracted
+Self-biased buffer phase margin                                           68.6     86.2     93.2     deg      schematic
+Self-biased buffer bias start-up                                                   21.9     31.6     ns       schematic
+Largest terminal voltage, tank side (missed)                              1.906             2.246    V        extracted
+Divided-clock ratio                                                                16                         extracted
+Model frequency against the transistors, worst code                       -0.15    +0.19    +0.30    %        model
+========================================================================  =======  =======  =======  =======  ==========
 
 "Extracted" means that the core, the tail mirror and the bank were simulated
 from their extracted layouts (capacitance only), with the buffers, detector
@@ -164,12 +164,15 @@ MIM that loads TP alone while KICK is low, and seeds the oscillation at a
 few tenths of a millivolt within 1 ns of the edge. The bank's units stay
 off until a delayed enable a few nanoseconds later, so that the step does
 not pull their switch ends below VSS, and then join the tank. The envelope
-reaches 90 % of its final value 6.86 ns after the enable edge at the
+first reaches 90 % of its final value 6.86 ns after the enable edge at the
 slowest corner (ss_hot, code 0), against the 100 ns that a PLL's wake budget
-allows. At a high code the tank first runs near code 0's frequency and
-amplitude, and settles at its own code once the units have joined: at
-ss_hot, code 7, the envelope is within 0.1 % of its final value about 45 ns
-after EN (wake bench in a 200 ns run under ``signoff sim`` on commit
+allows. This first crossing is read at codes 0 and 7. Until the units have
+joined, the tank runs near code 0's frequency and amplitude. At a middle
+code (codes 4 and 5 at ss_cold, code 4 at ss_hot) the envelope falls back
+below 90 % after its first crossing, and the tank holds 90 % of its
+amplitude and runs at its own code's frequency only once the bank's units
+have joined. At ss_hot, code 7, the envelope is within 0.1 % of its final
+value about 45 ns after EN (wake bench in a 200 ns run under ``signoff sim`` on commit
 5350557, core, mirror and bank extracted, before the bank's turn-off lift). A tank balanced in the bench, with an equal MIM from KICK to TN,
 still starts from each part's own mismatch: 4.97 to 6.27 ns at ss_hot,
 code 7, over 10 mismatch samples. KICK rises about 15 ns after EN, once the

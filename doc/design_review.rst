@@ -432,3 +432,9 @@ simulation results or readings of the layout.
      - The layout rule removes the GDS first and fails on error lines in
        Magic's log. make layout-images renders every drawn block.
      - tests/test_layout_rule.py, which plants a Tcl error in a copy.
+   * - D1
+     - The wake, a first 90 % crossing at codes 0 and 7, was quoted as a
+       hold. Middle codes fall back.
+     - minor
+     - README and datasheet name the crossing and its codes.
+     - No bench runs a middle code.

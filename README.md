@@ -58,7 +58,7 @@ the project's own (the stress and the bank's switch ends).
 |---|---|---|---|---|
 | Some code within 2 % of 2.40 GHz | at most 2 % | 1.13 % | ss_cold | core, mirror, bank extracted |
 | Differential swing, least over the codes | at least 0.8 V pp | 1.60 V pp | ss_hot | core, mirror, bank extracted |
-| Wake-up to 90 % of final amplitude | at most 100 ns | 6.86 ns | ss_hot | core, mirror, bank extracted |
+| Wake-up, enable edge to the first 90 % of final amplitude, codes 0 and 7 | at most 100 ns | 6.86 ns | ss_hot | core, mirror, bank extracted |
 | Supply power, running | at most 14 mW | 10.45 mW | tt | core, mirror, bank extracted |
 | Power-down supply current | at most 5 uA | 3.31 uA | ff_hot | core, mirror, bank extracted, routed logic as kit cells |
 | Detector error, codes 0, 3 and 7 | within 10 % | **-16.3 %, missed (open)** | ss_hot, code 7 | core, mirror, bank extracted |
