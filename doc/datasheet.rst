@@ -168,8 +168,9 @@ first reaches 90 % of its final value 6.86 ns after the enable edge at the
 slowest corner (ss_hot, code 0), against the 100 ns that a PLL's wake budget
 allows. This first crossing is read at codes 0 and 7. Until the units have
 joined, the tank runs near code 0's frequency and amplitude. At a middle
-code (codes 4 and 5 at ss_cold, code 4 at ss_hot) the envelope falls back
-below 90 % after its first crossing, and the tank holds 90 % of its
+code (codes 4 and 5 at ss_cold, code 4 at ss_hot, in a run of the whole
+macro with the core, mirror and bank extracted, outside CI) the envelope
+falls back below 90 % after its first crossing, and the tank holds 90 % of its
 amplitude and runs at its own code's frequency only once the bank's units
 have joined. At ss_hot, code 7, the envelope is within 0.1 % of its final
 value about 45 ns after EN (wake bench in a 200 ns run under ``signoff sim`` on commit

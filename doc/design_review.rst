@@ -437,4 +437,4 @@ simulation results or readings of the layout.
        hold. Middle codes fall back.
      - minor
      - README and datasheet name the crossing and its codes.
-     - No bench runs a middle code.
+     - Pending item wake_at_own_code.
